@@ -7,9 +7,9 @@ PYTHON ?= python3
 CELLS := preamp strongarm azsw eqsw refcopy bpsw bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cdac check-cdac test signoff check codes ron-sweep clean
+.PHONY: all netlist cdac check-cdac test signoff check codes ron-sweep crossings codes-mismatch transitions clean
 
-all: netlist check-cdac rtl synth
+all: netlist check-cdac rtl synth layout
 
 # Netlist the leaf cells
 # xschem needs its own folder under HOME, and the undo buffer in memory
@@ -32,11 +32,15 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/comp_core.toml
 	signoff run signoff/surcap.toml
 
 # Run everything that CI runs
+# Both configurations run even when the first fails
 check: all test
-	@status=0; signoff run signoff/surcap.toml || status=$$?; \
+	@status=0; \
+	signoff run signoff/comp_core.toml || status=1; \
+	signoff run signoff/surcap.toml || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Convert the codes inputs at typical and print the codes
@@ -54,7 +58,32 @@ ron-sweep: build/xschem/bpsw.spice build/xschem/azsw.spice
 	@grep -E '^[a-z_]+ += ' $(RON_RUN)/run.log
 	@echo "curves: $(RON_RUN)/ron_tg.dat $(RON_RUN)/ron_az.dat"
 
+# Run each block's shortest bench at every crossing (not run in CI)
+CROSSINGS := ss_hv_cold ss_lv_hot ff_lv_hot ff_hv_cold ss_rc_low ff_rc_high sf_lv_cold fs_lv_cold
+CROSSING_BENCHES := codes decision offset loopgain
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
+
+crossings: all
+	@rm -rf build/crossings
+	$(MAKE) -j8 --no-print-directory $(CROSSING_RUNS)
+	@grep -H -E ' (tt|ss|ff|sf|fs)_[a-z_]+: ' $(CROSSING_RUNS)
+
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	signoff sim signoff/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples 0 --out build/crossings/$* > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+# Convert the codes inputs at ss_cold with five mismatch samples (not run in CI)
+codes-mismatch: all
+	signoff sim signoff/surcap.toml codes --corner ss_cold --samples 5 --out build/codes_mismatch
+	@grep -h -E '^(code|ideal)_[0-9]+ = |^err_max_lsb = |^top_headroom_mv = ' build/codes_mismatch/spec/codes/*/post.log
+
+# Bisect the transitions at the major carries at tt (not run in CI)
+transitions: all
+	signoff sim signoff/transitions.toml transitions --corner tt --samples 0 --out build/transitions
+
 clean:
 	rm -rf build
 
 include mk/logic.mk
+include mk/layout.mk

@@ -5,7 +5,7 @@ surcap codes: whole converter from reset, uncounted pair then eight DC inputs
 .include design/spice/ctlgen.sp
 .include design/spice/drivers.sp
 .include design/spice/cdac.sp
-.include design/spice/vcmfilt.sp
+.include design/spice/vcmhold.sp
 .include design/spice/sar_ctrl_cosim.sp
 
 * Inputs at 5 + 90k/7 % of full scale, each at the middle of its code, taken
@@ -52,12 +52,30 @@ cld done 0 10f
 
 .options klu
 .tran 5n 20.7u
-.save v(vin_src) v(xadc.top) v(vdd) v(rst_n) v(xadc.az) v(done)
+.save v(vin_src) v(vin) v(vref_src) v(xadc.top) v(vdd) v(rst_n) v(xadc.az) v(done)
 + v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 
 .control
 set num_threads=1
 run
+
+* Measure the input pin's largest drop below its source after c5 fall
+* Count only the inputs within 10% of vref from the top. A path to vss pulls
+* hardest there, and the TG's NMOS half, nearly off, adds little charge of
+* its own, whereas at 0 V in that charge alone drops the pin by about 0.25 V.
+* Take the figure before vin is redefined below as the source voltage.
+let vin_drop = v(vin_src) - v(vin)
+let window = 0*time
+let conversion = 0
+while conversion lt 10
+  let start = 1185n + 2u*conversion
+  let window = window + (time gt start)*(time lt start + 30n)
+  let conversion = conversion + 1
+end
+let window = window*(v(vin_src) gt 0.9*v(vref_src))
+let vin_dip_mv = 1000*vecmax(vin_drop*window)
+print vin_dip_mv
+
 set wr_singlescale
 set wr_vecnames
 let vin = v(vin_src)

@@ -4,7 +4,7 @@ surcap decision: 0.5 mV residue after a full-scale opposite decision, both signs
 .include design/spice/comp_core.sp
 .include design/spice/ctlgen.sp
 .include design/spice/drivers.sp
-.include design/spice/vcmfilt.sp
+.include design/spice/vcmhold.sp
 .include design/spice/cdac.sp
 
 * Time 0 is c3 rise of the converter. az opens at c5 rise (250 ns); at c5
@@ -57,6 +57,10 @@ let first_ok = 0
 let t_case = 0
 let t_dec_ns = 0
 let trip_mv = 0
+let settled = 0
+let pass = 0
+let check = 0
+let later = 0
 
 * Trip point: the MSB trial decided at c6 rise, bisected on the input
 alterparam hi0 = 1
@@ -129,43 +133,83 @@ while case lt 3
     echo "case $&case: wrong at the latest strobe"
     let t_case = 1000
   else
-    * Earliest strobe that gives the right bit 25 ns after it
+    * Earliest strobe that gives the right bit 25 ns after it, then the
+    * right bit at four later strobes spread up to 62.5 ns. A wrong bit at
+    * one of them means the bisection stopped on a strobe that the latch
+    * offset decided, so the search starts again above that strobe.
     let lo = 2n
     let hi = 62.5n
-    let step = 0
-    while step lt 7
-      let mid = (lo + hi)/2
-      alterparam sdel = $&mid
-      reset
-      tran 5n 530n
-      let t_read = 437.5n + mid + 25n
-      meas tran v_read find v(comp) at=$&t_read
-      if want = 1
-        let ok = v_read gt 0.5*v(vdd)[0]
-      else
-        let ok = v_read lt 0.5*v(vdd)[0]
+    let settled = 0
+    let pass = 0
+    while pass lt 3
+      let step = 0
+      while step lt 7
+        let mid = (lo + hi)/2
+        alterparam sdel = $&mid
+        reset
+        tran 5n 530n
+        let t_read = 437.5n + mid + 25n
+        meas tran v_read find v(comp) at=$&t_read
+        if want = 1
+          let ok = v_read gt 0.5*v(vdd)[0]
+        else
+          let ok = v_read lt 0.5*v(vdd)[0]
+        end
+        if ok = 1
+          let hi = mid
+        else
+          let lo = mid
+        end
+        let step = step + 1
       end
-      if ok = 1
-        let hi = mid
-      else
-        let lo = mid
+
+      let settled = 1
+      let check = 1
+      while check lt 5
+        let later = hi + check*(62.5n - hi)/5
+        alterparam sdel = $&later
+        reset
+        tran 5n 530n
+        let t_read = 437.5n + later + 25n
+        meas tran v_read find v(comp) at=$&t_read
+        if want = 1
+          let ok = v_read gt 0.5*v(vdd)[0]
+        else
+          let ok = v_read lt 0.5*v(vdd)[0]
+        end
+        if ok = 0
+          echo "case $&case: wrong bit at strobe $&later s, after a right one at $&hi s"
+          let settled = 0
+          let lo = later
+          let hi = 62.5n
+          break
+        end
+        let check = check + 1
       end
-      let step = step + 1
+      if settled = 1
+        break
+      end
+      let pass = pass + 1
     end
 
-    * At the earliest right strobe, the time from the residue edge to the
-    * SR latch output crossing mid-supply: strobe delay plus latch and SR
-    alterparam sdel = $&hi
-    reset
-    tran 5n 530n
-    let vhalf = 0.5*v(vdd)[0]
-    if want = 1
-      meas tran t_cross when v(comp)=$&vhalf rise=1 td=438n
+    if settled = 0
+      echo "case $&case: no strobe delay after which every strobe gives the right bit"
+      let t_case = 1000
     else
-      meas tran t_cross when v(comp)=$&vhalf fall=1 td=438n
+      * At the earliest right strobe, the time from the residue edge to the
+      * SR latch output crossing mid-supply: strobe delay plus latch and SR
+      alterparam sdel = $&hi
+      reset
+      tran 5n 530n
+      let vhalf = 0.5*v(vdd)[0]
+      if want = 1
+        meas tran t_cross when v(comp)=$&vhalf rise=1 td=438n
+      else
+        meas tran t_cross when v(comp)=$&vhalf fall=1 td=438n
+      end
+      let t_case = 1e9*(t_cross - 437.5n)
+      echo "case $&case: earliest strobe $&hi s, comp at $&t_case ns"
     end
-    let t_case = 1e9*(t_cross - 437.5n)
-    echo "case $&case: earliest strobe $&hi s, comp at $&t_case ns"
   end
   if t_case gt t_dec_ns
     let t_dec_ns = t_case

@@ -2,18 +2,19 @@ surcap loopgain: preamp in its auto-zero loop on the array, voltage-injection pr
 
 .include design/spice/comp_core.sp
 .include design/spice/cdac.sp
-.include design/spice/vcmfilt.sp
+.include design/spice/vcmhold.sp
 
-* The probe sits between the top plate and the preamp's inverting gate. The
-* top plate (pF) is far stiffer than the gate (tens of fF), so voltage injection
-* alone reads the loop gain there.
+* Break the loop at the preamp's inverting gate
+* The probe sits between the top plate and the gate, which the level above
+* joins. The gate side is a few tens of fF and the top plate is the whole
+* array, so voltage injection alone reads the loop gain there.
 
 * Supplies and references through their port impedances
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
 vcm_src vcm_src 0 {vcm}
 rcm vcm_src vcm 10k
-xvcm 0 vcm vcmp vcml vcmfilt
+xvcm vdd 0 vcm azb azd vcmp vcml vcmhold
 iib 0 ibias 10u
 rib ibias 0 10meg
 cib ibias 0 1p
@@ -53,22 +54,23 @@ xdac top b9 blo blo blo blo blo blo blo blo blo blo cdac
 cw_top top 0 30f
 
 * Core with the probe in the loop
-vprobe top top_in dc 0 ac 1
-xcore vdd 0 top_in vcmp vcml lclk azb azd eqb vbn vbp vcasp vcasn outp outn comp_core
+vprobe top inn dc 0 ac 1
+xcore vdd 0 top inn vcmp vcml lclk azb azd eqb vbn vbp vcasp vcasn outp outn comp_core
 cl_outp outp 0 5f
 cl_outn outn 0 5f
 
-.ac dec 40 1k 10g
+.ac dec 40 1 10g
 
 .control
 set num_threads=1
 run
-let loop = -v(top)/v(top_in)
+let loop = -v(top)/v(inn)
 let mag_db = db(loop)
 let phase_deg = 180*cph(loop)/pi
 meas ac f_unity when mag_db=0 fall=1
 meas ac phase_unity find phase_deg at=f_unity
-meas ac dc_gain_db find mag_db at=1e3
+* At 1 Hz the array is an open circuit and the loop gain is the preamp's own
+meas ac dc_gain_db find mag_db at=1
 let pm_deg = 180 + phase_unity
 let f_unity_mhz = f_unity/1e6
 print pm_deg f_unity_mhz dc_gain_db

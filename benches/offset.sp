@@ -4,7 +4,7 @@ surcap offset: comparator trip point after auto-zero, bisected on the MSB trial
 .include design/spice/comp_core.sp
 .include design/spice/ctlgen.sp
 .include design/spice/drivers.sp
-.include design/spice/vcmfilt.sp
+.include design/spice/vcmhold.sp
 .include design/spice/cdac.sp
 
 * Time 0 is c3 rise of the converter: az opens at c5 rise (250 ns), the MSB

@@ -5,7 +5,7 @@ surcap power: whole converter at mid scale, logic as kit transistors
 .include design/spice/ctlgen.sp
 .include design/spice/drivers.sp
 .include design/spice/cdac.sp
-.include design/spice/vcmfilt.sp
+.include design/spice/vcmhold.sp
 .include build/synth/sar_ctrl.sp
 
 * Input in the middle of code 512

@@ -5,7 +5,7 @@ surcap psrr: whole converter at three inputs, quiet and with 1 MHz supply ripple
 .include design/spice/ctlgen.sp
 .include design/spice/drivers.sp
 .include design/spice/cdac.sp
-.include design/spice/vcmfilt.sp
+.include design/spice/vcmhold.sp
 .include design/spice/sar_ctrl_cosim.sp
 
 * Inputs at 10, 50 and 90 % of full scale, each at the middle of its code and

@@ -4,9 +4,14 @@ Design review
 The plan's review found R1 to R9 by reading and hand calculation. A second
 reading of the plan and the specification raised three more cases, C1 to C3
 below. This table says, for each, what fails, how badly, what was built
-about it and which run covers it. "CI" means the run of
-``signoff run signoff/surcap.toml`` that ``.ci/run`` makes. Figures quoted
-here come from the runs that are named beside them, all on the schematic.
+about it and which run covers it. A review of the first circuit then
+found D1 to D6, at the end. "CI" means the runs of
+``signoff run signoff/surcap.toml`` and ``signoff run
+signoff/comp_core.toml`` that ``.ci/run`` makes. Figures quoted here come
+from the runs that are named beside them. R1 to R9 and C1 to C3 quote the
+schematic as it stood then, unless they name the extracted core; D1 to D6
+quote runs with comp_core extracted from its layout (capacitance only) and
+the other cells from their schematics.
 Open items stand in ``signoff/pending``.
 
 R1: mid-rail switches that do not conduct at ss_cold
@@ -78,10 +83,10 @@ Fix as built
   delay on the latch's own output, and prints 1000 if comp is wrong at
   62.5 ns.
 Covered by
-  decision_time, at every corner in CI. At tt (``signoff sim``, schematic,
-  with the output clamp): t_dec = 12.09 ns against 60 ns. The planted fault
-  ``tests/faults/no_equalize.patch`` ties off the equalize switch on ``pout``
-  and must make this row fail.
+  decision_time, at every corner in CI, now with 5 mismatch samples at
+  each (D2). The planted fault ``tests/faults/equalize_phase.patch`` gives
+  the equalize gate clk in place of its inverse, so that the pulse ends at
+  the residue edge instead of starting there, and must make this row fail.
 
 R5: top plate above the rail while tracking
 -------------------------------------------
@@ -97,8 +102,9 @@ Fix as built
   uncounted 0 V and 1.0 V pair first and takes its inputs low and high in
   turn. The headroom figure is read over tracking and conversion.
 Covered by
-  top_plate_in_rails, at every corner in CI. At tt (codes run with
-  ``signoff sim``, schematic): 90.2 mV.
+  top_plate_in_rails, at every corner in CI. After D1 (codes run with
+  ``signoff sim``, extracted core): 273.5 mV at tt, 185.1 mV at ss_cold
+  and 309.7 mV at ff_hot.
 
 R6: reset released near a clock edge
 ------------------------------------
@@ -127,9 +133,15 @@ Severity
 Fix as built
   Folded cascode with a weak-inversion lvt pair and L = 1 um folding sources.
 Covered by
-  loopgain prints the DC gain with the phase margin: 79.6 dB and 93.6 deg at
-  tt (``signoff sim``, schematic). The offset row runs 20 mismatch samples
-  at each corner in CI.
+  loopgain breaks the reset loop at the preamp's gate and prints the loop
+  gain at 1 Hz, which is the preamp's own gain, with the phase margin:
+  59.8 dB and 90.1 deg at tt, 58.7 dB and 87.8 deg at ss_cold, 60.2 dB and
+  89.7 deg at ff_hot (``signoff sim ... loopgain --samples 0``, extracted
+  comp_core with the L = 1 um auto-zero switch, runs in ``build/fix``). At
+  ff, 1.62 V, 85 C the gain falls to 50.6 dB (``doc/crossings.rst``). A gain near 1000 leaves the
+  preamp's residue at about 4 uV. The offset row runs 20 mismatch samples
+  at each corner in CI. The figure printed before D3 (79.6 dB at 1 kHz) was
+  the array's reactance over the core's output impedance, not a gain.
 
 R8: auto-zero noise doubling
 ----------------------------
@@ -141,8 +153,11 @@ Severity
 Fix as built
   ``benches/noise.sp`` doubles the integrated power.
 Covered by
-  noise (stretch). At tt (``signoff sim``, schematic): 0.227 mV against the
-  0.2 mV stretch, so it is unmet. It gates nothing and is listed as open.
+  noise (stretch), with the estimate rebuilt after D4
+  (``doc/noise_estimate.rst``): 0.207 mV at tt, 0.177 mV at ss_cold and
+  0.244 mV at ff_hot (``signoff sim ... noise --samples 0``, extracted
+  comp_core) against the 0.2 mV stretch, so it is unmet at tt and ff_hot.
+  It gates nothing and is listed as open.
 
 R9: lvt pair headroom at ss_cold
 --------------------------------
@@ -207,3 +222,141 @@ Fix as built
 Covered by
   decision_time: 12.09 ns at tt, 15.86 ns at ss_cold and 9.98 ns at ff_hot
   (``signoff sim``, schematic, with the output clamp).
+  With comp_core extracted and 5 mismatch samples at each corner (D2), the
+  worst samples read 16.73 ns at tt, 20.64 ns at ss_cold and 15.03 ns at
+  ff_hot (``signoff run signoff/comp_core.toml``).
+
+D1: crowbar at the bottom-plate switch changes
+----------------------------------------------
+
+Failing case
+  Codes run at ss_cold, vin = 1.0 V, c5 fall: the vss switches of the
+  lower bits closed while the input TGs' PMOS halves were still on, and
+  pulled vin towards vss through its 500 ohm source. The MSB plate, still
+  on vin, followed, and the top plate fell to 28 mV above vss for about
+  2 ns. At c0 rise and c1 fall the TG closed before the vref and vss
+  switches had opened.
+Severity
+  Risks the in-rails rule and disturbs the sampled input.
+Fix as built
+  ``drivers.sp`` senses the switch states. A group's TG closes only once
+  every vref and vss switch of the group reads open; the vref and vss
+  switches close only once both TG halves of both groups read off. Every
+  unit switch has its own bit drive. ``doc/failures/bottom_plate_crowbar.rst``
+  has the runs.
+Covered by
+  The codes run, which now saves vin and prints ``vin_dip_mv`` (38.8 mV
+  at ss_cold, 51.7 mV at tt, 61.6 mV at ff_hot, all of it the TG's own
+  gate edges, before the vss switches close) and the top plate's headroom
+  (top_plate_in_rails): 185.1 mV at ss_cold, 273.5 mV at tt and 309.7 mV
+  at ff_hot (``signoff sim ... codes --samples 0``, runs in ``build/d1b``),
+  and 182.6 mV at ss_cold with the L = 1 um auto-zero switch
+  (``build/fix``). That misses the 0.2 V design target by 17 mV. It comes
+  at c6 fall of the conversion of 0 V, where the MSB plate floats between
+  its vref PMOS opening and its vss NMOS closing and the PMOS's gate edge
+  lifts it by about 40 mV. The low side is 200 mV at c5 fall with
+  vin = 1.0 V, where the weak vref PMOS lets the lower half drag the MSB
+  plate down. Both stand in ``signoff/pending`` as ``top_plate_margin``.
+  The crossings are in ``doc/crossings.rst``.
+
+D2: a decision bench that could pass on the latch's luck
+--------------------------------------------------------
+
+Failing case
+  The earliest right strobe came 5.3 to 10.5 ns after the residue edge,
+  inside or at the end of the equalize pulse, with nominal devices. There
+  pout differs from pref by about 1 mV, which only a latch with no offset
+  resolves; the StrongARM is sized for 4 mV sigma.
+Severity
+  The bench could not see a preamp too weak for the latch offset.
+Fix as built
+  decision_time runs 5 fixed-seed mismatch samples at every corner, and
+  the trip point is bisected on the same sample. After bisecting the
+  earliest strobe, ``benches/decision.sp`` requires the right bit at four
+  strobes spread from it to 62.5 ns, and bisects again above a wrong one
+  (up to three passes), or prints 1000.
+Covered by
+  decision_time in both configurations in CI. In
+  ``signoff run signoff/comp_core.toml`` (extracted core) the 15 samples
+  read 10.65 to 16.73 ns at tt, 16.57 to 20.64 ns at ss_cold and 9.68 to
+  15.03 ns at ff_hot. One sign is now often decided early by the latch's
+  offset (5.8 ns in ss_cold sample 1); the other sets the figure.
+
+D3: loop-gain probe outside the loop
+------------------------------------
+
+Failing case
+  ``comp_core`` joined the az switch and the preamp's inverting gate in one
+  port, so the probe in ``benches/loopgain.sp`` was in series with the
+  array only, and the printed DC gain (79.6 dB at 1 kHz) was the array's
+  reactance over the core's output impedance.
+Severity
+  No evidence for R7; the margin could have been misread.
+Fix as built
+  ``comp_core`` has a port ``top`` (az switch side) and a port ``inn``
+  (preamp gate), joined by the level above. The probe breaks the loop at
+  the gate, the high-impedance side, and the bench prints the loop gain at
+  1 Hz.
+Covered by
+  phase_margin in CI. Extracted core, ``signoff sim ... loopgain``: 90.1,
+  87.8 and 89.7 deg, and 59.8, 58.7 and 60.2 dB, at tt, ss_cold and ff_hot
+  (R7). The planted fault ``tests/faults/small_az_switch.patch`` shrinks
+  the az switch to W = 0.42 um, L = 4 um in schematic and layout, which
+  puts a second pole near the crossover, and must make phase_margin fail.
+  On a copy of the project with the patch applied, loopgain read 57.8 deg
+  at tt and 50.1 deg at ss_cold.
+
+D4: noise estimate without the decision
+---------------------------------------
+
+Failing case
+  The noise bench doubled the closed loop's noise on the top plate from
+  100 kHz up: it never modelled the open preamp integrating for about
+  54 ns, doubled flicker noise that auto-zero cancels, and counted the
+  input network's kT/C as comparator noise.
+Severity
+  The stretch row judged the wrong figure.
+Fix as built
+  ``benches/noise.sp`` estimates from ``.noise`` the noise stored at the
+  sampling instant (input network printed apart) and the open integrator's
+  noise weighted by its window and by 4 sin^2(pi f dt), worst dt
+  (``doc/noise_estimate.rst``).
+Covered by
+  noise (stretch, R8): 0.207, 0.177 and 0.244 mV at tt, ss_cold and ff_hot,
+  extracted core. Unmet at tt and ff_hot, listed as ``noise_stretch``.
+
+D5: code errors at mid-code inputs
+----------------------------------
+
+Failing case
+  Every corner's codes run gave 973 for the middle of code 972 with no
+  mismatch and no device noise, three of eight were off at the fs
+  crossing: about 0.5 mV of error that depended on the code.
+Severity
+  Risks codes, and makes the model's SNDR optimistic.
+Fix as built
+  The cause was vcmp drifting by up to 1.5 mV within a conversion, pushed
+  by the equalize current through the shared vcm pin
+  (``doc/failures/vcmp_drift.rst``). ``design/spice/vcmhold.sp`` holds vcmp
+  from the sampling instant on a 2.7 pF capacitor behind a copy of the az
+  switch.
+Covered by
+  codes in CI: every code exact at tt, ss_cold and ff_hot (runs in
+  ``build/d1b``). ``make transitions`` bisects the transitions at the
+  major carries on the whole converter at tt (``doc/transitions.rst``).
+
+D6: array ratio mismatch in the offset row
+------------------------------------------
+
+Failing case
+  The offset bench finds the trip point with the MSB against the rest of
+  the array, so its mismatch samples also hold the MSB-to-array ratio
+  mismatch, about 70 uV sigma, about 0.2 mV of the row's 3 sigma.
+Severity
+  None for the row: it is pessimistic, which is safe.
+Fix as built
+  None. The row stays pessimistic. The real-number model, which is not
+  built yet, is to take the comparator's offset from a run without array
+  mismatch, so that the array's mismatch is not counted twice.
+Covered by
+  The offset row, 20 samples at each corner in CI.

@@ -4,10 +4,15 @@
 * copy of pout (same equalize switch, same drain and gate load, no bias
 * current), so the latch kick and the equalize injection land on both inputs
 * alike and pref rests at vcml.
-.subckt comp_core vdd vss top vcmp vcml lclk azb azd eqb vbn vbp vcasp vcasn outp outn
+
+* The preamp's inverting gate (inn) and the auto-zero switch's top-plate side
+* (top) are separate ports, joined by the level above, so that a bench can
+* break the reset loop at the gate. The cell is drawn
+* (design/layout/comp_core.tcl) and its wires come from the extraction.
+.subckt comp_core vdd vss top inn vcmp vcml lclk azb azd eqb vbn vbp vcasp vcasn outp outn
 
 * Preamp and auto-zero switch
-xpre vdd vss vcmp top pout vbn vbp vcasp vcasn vcml preamp
+xpre vdd vss vcmp inn pout vbn vbp vcasp vcasn vcml preamp
 xaz vdd pout top azb azd azsw
 
 * Equalize switches and reference copy
@@ -18,16 +23,4 @@ xref vdd vss pref refcopy
 * Latch
 xlat vdd vss lclk pout pref outp outn strongarm
 
-* Estimated wire loads
-cw_pout pout vss 4f
-cw_pref pref vss 4f
-cw_top top vss 2f
-cw_vcmp vcmp vss 2f
-cw_vcml vcml vss 3f
-cw_lclk lclk vss 3f
-cw_azb azb vss 2f
-cw_azd azd vss 2f
-cw_eqb eqb vss 3f
-cw_outp outp vss 2f
-cw_outn outn vss 2f
 .ends comp_core

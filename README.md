@@ -13,8 +13,8 @@ common-mode voltage, and an SR latch of kit NAND gates holds the decision.
  vin ──[lvt TGs]─────┐ bottom plates
  vref ─[lvt PMOS]────┤   cdac: 512 .. 1 and a dummy, 1024 unit cap_mim_m3_1
  vss ──[NMOS]────────┘        │ top
- vcm ─[RC]─ vcmp ── (+) preamp ── pout ──┬──────────── (+) StrongARM ── SR latch ── comp
-               top ── (-)    └─ azsw ─ top   eqsw ─ vcml
+ vcm ─[RC]─ hold ─ vcmp ── (+) preamp ── pout ──┬──────────── (+) StrongARM ── SR latch ── comp
+                      top ── (-)    └─ azsw ─ top   eqsw ─ vcml
  vcm ─[RC]─ vcml ── eqsw ── pref (refcopy, no bias current) ── (-) StrongARM
  ibias ── bias ── vbn, vbp, vcasn, vcasp
  clk ── clkbuf ── sar_ctrl ── az, trk_lo, trk_msb, dac[9:0], stb_en ── ctlgen, drivers
@@ -76,8 +76,9 @@ items, listed in `signoff/pending`.
 ## Using it
 
 You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45
-with d_cosim, xschem, Icarus Verilog, Yosys with `read_slang`, Python 3.11
-with NumPy, and `signoff`, the machine's sign-off command. Only a run whose
+with d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with
+`read_slang`, Python 3.11 with NumPy, and `signoff`, the machine's sign-off
+command. Only a run whose
 last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every
 failure stands in `signoff/pending`.
 
@@ -85,23 +86,36 @@ To convert the eight codes inputs at typical and print their codes:
 
     make codes
 
-To build everything, run the Python tests and the whole sign-off, and print
-the open items:
+To build everything, run the Python tests and the whole sign-off of both
+configurations (`signoff/comp_core.toml`, the drawn core, then
+`signoff/surcap.toml`, the converter), and print the open items:
 
     make check
 
-`make ron-sweep` runs the switch on-resistance sweep at ss_cold, which is not
-part of CI (`doc/ron_sweep.rst`).
+This is the test command that CI runs (`.ci/run`).
+
+`make layout` draws the comparator core in Magic and checks its DRC
+(`doc/comp_core_layout.rst`); `make all` does it too. These targets run long
+sweeps that are not part of CI, each recorded in `doc/`:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make ron-sweep` | switch on-resistance sweep at ss_cold | `doc/ron_sweep.rst` |
+| `make crossings` | loopgain, offset, decision and codes at eight crossings of the ranges, on 8 cores | `doc/crossings.rst` |
+| `make codes-mismatch` | codes with 5 fixed-seed mismatch samples at ss_cold | `doc/codes_mismatch.rst` |
+| `make transitions` | the transitions at the major carries, bisected on the whole converter at tt | `doc/transitions.rst` |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `design/xschem/` | leaf cells: preamp, strongarm, azsw, eqsw, refcopy, bpsw, bias |
-| `design/spice/` | hand-written levels above the leaves, and `cdac.sp` with its generator `gen_cdac.py` |
+| `design/spice/` | hand-written levels above the leaves (comp_core, ctlgen, drivers, vcmhold, surcap_adc), and `cdac.sp` with its generator `gen_cdac.py` |
+| `design/layout/` | the Magic script that draws comp_core |
+| `mk/` | make rules for the logic and the layout |
 | `rtl/` | `sar_ctrl` in SystemVerilog, its d_cosim wrapper, testbench and reset test |
 | `synth/` | Yosys script and the converter from its netlist to kit-cell SPICE |
 | `benches/` | ngspice decks of every row |
 | `surcap_meas/` | code extraction, spectrum and SNDR, with tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review, switch sweep and a note on each design failure |
+| `signoff/` | the sign-off configurations (surcap, comp_core, and crossings, transitions and ron_sweep for the make targets), the locked limits and the open items |
+| `doc/` | design review, layout, noise estimate, sweeps and a note on each design failure in `doc/failures/` |
