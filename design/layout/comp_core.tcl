@@ -9,8 +9,8 @@ set sizes {
     casn        nfet_01v8      4    0.5   1
     mirror      nfet_01v8      4    1     1
     clamp       pfet_01v8_lvt  4    1     1
-    az          pfet_01v8_lvt  2    1     1
-    az_dummy    pfet_01v8_lvt  1    1     1
+    az          pfet_01v8_lvt  6    1     1
+    az_dummy    pfet_01v8_lvt  3    1     1
     eq          pfet_01v8_lvt  1    0.35  1
     ref_cas     pfet_01v8_lvt  2    0.5   1
     ref_casn    nfet_01v8      2    0.5   1

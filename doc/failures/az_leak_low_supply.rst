@@ -27,9 +27,15 @@ Cause
   plate still moved by 1.8 and 1.3 mV over bits 8 to 6.
 
 Fix
-  The switch and its dummy have L = 1 um (W = 2 and 1 um) in
-  ``design/xschem/azsw.sch`` and in the layout's size table; the vcmp
-  hold switch is the same cell. The loopgain run read 90.1, 87.8 and
-  89.7 deg at tt, ss_cold and ff_hot, and 89.6 deg at the crossing
-  (``signoff sim ... loopgain --samples 0``, extracted comp_core, runs in
-  ``build/fix``), against 92.5, 93.1 and 91.7 deg before.
+  The switch has L = 1 um. At W = 2 um (with its dummy at 1 um) the
+  crossing converted every code exactly, but the switch's on-resistance,
+  about three times that of 2 / 0.35, left the top plate short of settled
+  after the large input steps at ss, 1.98 V, -40 C (28 LSB low at the 95 %
+  input) and at sf, 1.62 V, -40 C (6 LSB), where the rows had been exact.
+  The switch is now W = 6 um, L = 1 um, its dummy W = 3 um, L = 1 um, in
+  ``design/xschem/azsw.sch`` and in the layout's size table; the vcmp hold
+  switch is the same cell. Codes at those two crossings and at ff, 1.62 V,
+  85 C then read 0, 0 and 1 LSB (``signoff sim signoff/crossings.toml
+  codes``, extracted comp_core, on a copy of the project); the 1 LSB is a
+  code one high on six of the eight inputs, from the larger switch's
+  residual charge. ``doc/crossings.rst`` has every crossing's figures.
