@@ -9,8 +9,9 @@ at ss_cold (ss, 1.62 V, -40 C) with 5 fixed-seed mismatch samples::
     signoff sim signoff/surcap.toml codes --corner ss_cold --samples 5 --out build/codes_mismatch
 
 It is not part of CI. The run recorded here was made on 2026-12-25 on the
-tree that holds the L = 1 um auto-zero switch and the 2.7 pF vcmp hold
-capacitor, with comp_core extracted from its layout (capacitance only) and
+tree of commit d268a4e, with the auto-zero switch at W = 2 um, L = 1 um
+(the present tree has W = 6 um; the run was not repeated) and the 2.7 pF
+vcmp hold capacitor, with comp_core extracted from its layout (capacitance only) and
 the other cells from their schematics. signoff draws the mismatch of every
 kit device in every sample, the array's capacitors included.
 

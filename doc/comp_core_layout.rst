@@ -30,7 +30,7 @@ they are. ``make layout-png`` redraws the picture above with
 Floorplan
 ---------
 
-The cell is 16.6 x 64.8 um (1076 um\ :sup:`2`, ``comp_core.area_um2`` of the
+The cell is 16.6 x 68.8 um (1143 um\ :sup:`2`, ``comp_core.area_um2`` of the
 LVS run below). Every device is centred on one vertical axis. The groups in
 the table are stacked from the bottom up, each inside its own guard ring, a
 substrate tap ring (``vss``) around an NMOS group and an n-well tap ring
@@ -74,10 +74,12 @@ Matching
   ``azb``, ``azd`` and ``eqb`` tracks. The ``vcml`` strap is on the axis, so
   that it crosses neither of them.
 
-The extraction below (``signoff extract``) gives ``pout`` 11.78 fF of wiring
-capacitance and ``pref`` 11.03 fF. Most of the difference comes from the
-devices that the two tracks pass over, which differ by design (M6 and M11 on
-``pout``, the refcopy devices on ``pref``).
+The extraction (``signoff extract signoff/comp_core.toml comp_core``, on
+this tree, capacitors summed by net from ``build/extracted/comp_core.spice``)
+gives ``pout`` 13.44 fF of wiring capacitance and ``pref`` 11.94 fF, 187 fF
+in all. Most of the difference comes from the devices that the two tracks
+pass over, which differ by design (M6, M11 and the 6 um auto-zero switch
+on ``pout``, the refcopy devices on ``pref``).
 
 Ports
 -----
@@ -98,12 +100,12 @@ vbp, vcasp, eqb, azb, azd, top           met2   gate and drain tracks, preamp P 
 Checks
 ------
 
-``signoff run signoff/comp_core.toml`` (run on this tree on 2026-12-25,
-report in ``build/signoff/comp_core``) passes DRC, with no error in the
+``signoff run signoff/comp_core.toml``, as ``.ci/run`` made it on a clean
+clone of the commit with the W = 6 um auto-zero switch on 2026-12-25, passes DRC, with no error in the
 kit's KLayout deck and none in Magic's full rules, and LVS, where all 31
 devices and 16 ports match ``build/layout/comp_core.spice``. The estimated
 wire loads (``cw_*``) are gone from ``design/spice/comp_core.sp``. The
-extraction (parasitics "c") holds 173.8 fF of wiring capacitance
+extraction (parasitics "c") holds 187.2 fF of wiring capacitance
 (``comp_core.wiring_fF``), and every bench that holds the core, in both
 configurations, simulates that extracted netlist.
 
@@ -118,9 +120,9 @@ corner. The limit is 60 ns.
 ===========  ==================  ==================
 Corner       t_dec_ns, least     t_dec_ns, greatest
 ===========  ==================  ==================
-tt           10.65               16.73
-ss_cold      16.57               20.64
-ff_hot       9.68                15.03
+tt           12.05               17.93
+ss_cold      15.71               21.01
+ff_hot       11.43               16.41
 ===========  ==================  ==================
 
 signoff still marks the row failed in this configuration, with "bias, bpsw,

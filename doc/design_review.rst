@@ -102,9 +102,8 @@ Fix as built
   uncounted 0 V and 1.0 V pair first and takes its inputs low and high in
   turn. The headroom figure is read over tracking and conversion.
 Covered by
-  top_plate_in_rails, at every corner in CI. After D1 (codes run with
-  ``signoff sim``, extracted core): 273.5 mV at tt, 185.1 mV at ss_cold
-  and 309.7 mV at ff_hot.
+  top_plate_in_rails, at every corner in CI. After D1 (CI, extracted
+  core): 278.5 mV at tt, 190.6 mV at ss_cold and 317.0 mV at ff_hot.
 
 R6: reset released near a clock edge
 ------------------------------------
@@ -135,10 +134,10 @@ Fix as built
 Covered by
   loopgain breaks the reset loop at the preamp's gate and prints the loop
   gain at 1 Hz, which is the preamp's own gain, with the phase margin:
-  59.8 dB and 90.1 deg at tt, 58.7 dB and 87.8 deg at ss_cold, 60.2 dB and
-  89.7 deg at ff_hot (``signoff sim ... loopgain --samples 0``, extracted
-  comp_core with the L = 1 um auto-zero switch, runs in ``build/fix``). At
-  ff, 1.62 V, 85 C the gain falls to 50.6 dB (``doc/crossings.rst``). A gain near 1000 leaves the
+  59.8 dB and 91.3 deg at tt, 58.7 dB and 90.7 deg at ss_cold, 60.2 dB and
+  90.6 deg at ff_hot (CI on a clean clone, extracted comp_core with the
+  W = 6 um, L = 1 um auto-zero switch). At ff, 1.62 V, 85 C the gain falls
+  to 50.6 dB (``doc/crossings.rst``). A gain near 1000 leaves the
   preamp's residue at about 4 uV. The offset row runs 20 mismatch samples
   at each corner in CI. The figure printed before D3 (79.6 dB at 1 kHz) was
   the array's reactance over the core's output impedance, not a gain.
@@ -155,8 +154,7 @@ Fix as built
 Covered by
   noise (stretch), with the estimate rebuilt after D4
   (``doc/noise_estimate.rst``): 0.207 mV at tt, 0.177 mV at ss_cold and
-  0.244 mV at ff_hot (``signoff sim ... noise --samples 0``, extracted
-  comp_core) against the 0.2 mV stretch, so it is unmet at tt and ff_hot.
+  0.243 mV at ff_hot (CI on a clean clone, extracted comp_core) against the 0.2 mV stretch, so it is unmet at tt and ff_hot.
   It gates nothing and is listed as open.
 
 R9: lvt pair headroom at ss_cold
@@ -223,8 +221,8 @@ Covered by
   decision_time: 12.09 ns at tt, 15.86 ns at ss_cold and 9.98 ns at ff_hot
   (``signoff sim``, schematic, with the output clamp).
   With comp_core extracted and 5 mismatch samples at each corner (D2), the
-  worst samples read 16.73 ns at tt, 20.64 ns at ss_cold and 15.03 ns at
-  ff_hot (``signoff run signoff/comp_core.toml``).
+  worst samples read 17.93 ns at tt, 21.01 ns at ss_cold and 16.41 ns at
+  ff_hot (``signoff run signoff/comp_core.toml`` in CI).
 
 D1: crowbar at the bottom-plate switch changes
 ----------------------------------------------
@@ -246,18 +244,18 @@ Fix as built
   has the runs.
 Covered by
   The codes run, which now saves vin and prints ``vin_dip_mv`` (38.8 mV
-  at ss_cold, 51.7 mV at tt, 61.6 mV at ff_hot, all of it the TG's own
+  at ss_cold, 54.9 mV at tt, 61.5 mV at ff_hot, all of it the TG's own
   gate edges, before the vss switches close) and the top plate's headroom
-  (top_plate_in_rails): 185.1 mV at ss_cold, 273.5 mV at tt and 309.7 mV
-  at ff_hot (``signoff sim ... codes --samples 0``, runs in ``build/d1b``),
-  and 182.6 mV at ss_cold with the L = 1 um auto-zero switch
-  (``build/fix``). That misses the 0.2 V design target by 17 mV. It comes
-  at c6 fall of the conversion of 0 V, where the MSB plate floats between
-  its vref PMOS opening and its vss NMOS closing and the PMOS's gate edge
-  lifts it by about 40 mV. The low side is 200 mV at c5 fall with
-  vin = 1.0 V, where the weak vref PMOS lets the lower half drag the MSB
-  plate down. Both stand in ``signoff/pending`` as ``top_plate_margin``.
-  The crossings are in ``doc/crossings.rst``.
+  (top_plate_in_rails): 278.5 mV at tt, 190.6 mV at ss_cold and 317.0 mV
+  at ff_hot (CI on a clean clone, with the present W = 6 um, L = 1 um
+  auto-zero switch). The 190.6 mV misses the 0.2 V design target by 9 mV.
+  It comes at c6 fall of the conversion of 0 V, where the MSB plate floats
+  between its vref PMOS opening and its vss NMOS closing and the PMOS's
+  gate edge lifts it by about 40 mV. On the low side, at c5 fall with
+  vin = 1.0 V, the weak vref PMOS lets the lower half drag the MSB plate
+  down: 200 mV from vss at ss_cold and 155.6 mV at ss, 1.98 V, -40 C
+  (``doc/crossings.rst``). Both stand in ``signoff/pending`` as
+  ``top_plate_margin``.
 
 D2: a decision bench that could pass on the latch's luck
 --------------------------------------------------------
@@ -277,10 +275,11 @@ Fix as built
   (up to three passes), or prints 1000.
 Covered by
   decision_time in both configurations in CI. In
-  ``signoff run signoff/comp_core.toml`` (extracted core) the 15 samples
-  read 10.65 to 16.73 ns at tt, 16.57 to 20.64 ns at ss_cold and 9.68 to
-  15.03 ns at ff_hot. One sign is now often decided early by the latch's
-  offset (5.8 ns in ss_cold sample 1); the other sets the figure.
+  ``signoff run signoff/comp_core.toml`` (extracted core, CI on a clean
+  clone) the 15 samples read 12.05 to 17.93 ns at tt, 15.71 to 21.01 ns at
+  ss_cold and 11.43 to 16.41 ns at ff_hot. One sign is often decided early
+  by the latch's offset (earliest strobe 5.8 ns in ss_cold sample 1); the
+  other sets the figure.
 
 D3: loop-gain probe outside the loop
 ------------------------------------
@@ -298,13 +297,13 @@ Fix as built
   the gate, the high-impedance side, and the bench prints the loop gain at
   1 Hz.
 Covered by
-  phase_margin in CI. Extracted core, ``signoff sim ... loopgain``: 90.1,
-  87.8 and 89.7 deg, and 59.8, 58.7 and 60.2 dB, at tt, ss_cold and ff_hot
-  (R7). The planted fault ``tests/faults/small_az_switch.patch`` shrinks
+  phase_margin in CI. Extracted core, CI: 91.3, 90.7 and 90.6 deg, and
+  59.8, 58.7 and 60.2 dB, at tt, ss_cold and ff_hot (R7). The planted fault ``tests/faults/small_az_switch.patch`` shrinks
   the az switch to W = 0.42 um, L = 4 um in schematic and layout, which
   puts a second pole near the crossover, and must make phase_margin fail.
-  On a copy of the project with the patch applied, loopgain read 57.8 deg
-  at tt and 50.1 deg at ss_cold.
+  With the switch at W = 2 um, L = 1 um, a copy of the project with the
+  patch applied read 57.8 deg at tt and 50.1 deg at ss_cold; CI applies
+  it to the present W = 6 um switch.
 
 D4: noise estimate without the decision
 ---------------------------------------
@@ -322,8 +321,8 @@ Fix as built
   noise weighted by its window and by 4 sin^2(pi f dt), worst dt
   (``doc/noise_estimate.rst``).
 Covered by
-  noise (stretch, R8): 0.207, 0.177 and 0.244 mV at tt, ss_cold and ff_hot,
-  extracted core. Unmet at tt and ff_hot, listed as ``noise_stretch``.
+  noise (stretch, R8): 0.207, 0.177 and 0.243 mV at tt, ss_cold and ff_hot,
+  extracted core, CI. Unmet at tt and ff_hot, listed as ``noise_stretch``.
 
 D5: code errors at mid-code inputs
 ----------------------------------

@@ -116,27 +116,29 @@ judges ``noise_mv_rms``, which is 17% to 20% higher.
 Results
 -------
 
-All figures come from the runs above, with comp_core simulated from its
+All figures come from the noise runs of ``signoff run
+signoff/surcap.toml`` that ``.ci/run`` made on a clean clone on 2026-12-25
+(the same deck and corners as above, report in
+``build/signoff/surcap/spec/noise``), with comp_core simulated from its
 extracted layout (capacitance only) and the other cells from their
-schematics (``--samples 0``, nominal devices), in mV rms unless a unit is
-given.
+schematics, nominal devices, in mV rms unless a unit is given.
 
 ==========================  ========  ========  ========
 Figure                      tt        ss_cold   ff_hot
 ==========================  ========  ========  ========
-``sampled_mv_rms``          0.1291    0.1043    0.1607
-``input_network_mv_rms``    0.0105    0.0084    0.0126
-``decision_mv_rms``         0.1616    0.1426    0.1830
-``noise_mv_rms``            0.2068    0.1766    0.2435
-``correlated_mv_rms``       0.1733    0.1460    0.2072
-``strobe_gain`` (V/V)       340.0     346.9     325.5
+``sampled_mv_rms``          0.1288    0.1041    0.1598
+``input_network_mv_rms``    0.0106    0.0084    0.0126
+``decision_mv_rms``         0.1615    0.1425    0.1829
+``noise_mv_rms``            0.2066    0.1765    0.2429
+``correlated_mv_rms``       0.1731    0.1458    0.2064
+``strobe_gain`` (V/V)       300.2     306.4     287.8
 ==========================  ========  ========  ========
 
 ``noise_mv_rms`` meets the 0.2 mV stretch row at ss_cold and misses it at
-tt and ff_hot. The correlated figure is 0.207 mV at ff_hot, also just over.
-The extraction adds wire capacitance on pout, which lowers the strobe gain
-by about a quarter against the schematic with estimated wire loads, and
-raises the decision part a little.
+tt and ff_hot. The correlated figure is 0.206 mV at ff_hot, also just over.
+The extraction and the 6 um auto-zero switch add capacitance on pout,
+which lowers the strobe gain by about a third against the schematic with
+estimated wire loads, and raises the decision part a little.
 
 The poly resistors all make noise. Their shares on the array, from 1 kHz
 to 10 GHz, are in this table (uV rms, same runs). The vcmp filter's
@@ -149,9 +151,9 @@ from the same instant, so that most of it cancels at the decisions.
 ==================  ======  =======  ======
 Resistor            tt      ss_cold  ff_hot
 ==================  ======  =======  ======
-``xvcm.xrcmp``      12.6    10.7     13.3
-``xbias.xr1``       1.03    0.61     1.61
-``xvcm.xrcml``      2.14    1.70     2.46
+``xvcm.xrcmp``      11.9    7.79     13.0
+``xbias.xr1``       1.03    0.60     1.59
+``xvcm.xrcml``      2.02    1.24     2.40
 ==================  ======  =======  ======
 
 The input network's share is well below the array's kT/C (39 uV for 2.7 pF

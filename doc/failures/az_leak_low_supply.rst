@@ -39,3 +39,14 @@ Fix
   codes``, extracted comp_core, on a copy of the project); the 1 LSB is a
   code one high on six of the eight inputs, from the larger switch's
   residual charge. ``doc/crossings.rst`` has every crossing's figures.
+  In CI on a clean clone the phase margin reads 91.3, 90.7 and 90.6 deg at
+  tt, ss_cold and ff_hot, against 92.5, 93.1 and 91.7 deg with the 0.35 um
+  switch (``signoff sim``, extracted comp_core).
+
+Cost
+  The larger switch leaves more residual charge on the top plate than the
+  hold switch on vcmp cancels. In the same CI run the offset row's 20
+  samples at ff_hot gave a mean of -0.48 mV and |mean| + 3 sigma of
+  0.86 mV, against 0.34 mV with the 0.35 um switch; the limit is 1 mV. It
+  stands in ``signoff/pending`` as ``az_switch_charge``: the dummy and the
+  hold capacitor want sizing to the new switch.

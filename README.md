@@ -43,27 +43,31 @@ to c15 rise.
 
 The table is `build/signoff/surcap/spec/table.md` of the run of
 `signoff run signoff/surcap.toml` that `.ci/run` made on a clean clone on
-2026-12-25. Every figure is from the schematic: no block is drawn or
-extracted yet, so the rows that name the extracted comparator were run on its
-schematic with estimated wire loads (`comp_core_layout` in `signoff/pending`).
-Worst is the worst over tt, ss_cold and ff_hot (20 fixed-seed mismatch
-samples a corner for the offset), and Where names the corner that gave it;
-function at typical and power run at tt alone, and the SAR control rows are
-logic runs on which no corner bears. The run ended
-SIGNOFF OPEN: the model, the logic flow and the noise stretch row are open
-items, listed in `signoff/pending`.
+2026-12-25, at the commit whose auto-zero switch is W = 6 um, L = 1 um.
+The comparator core is drawn (`design/layout/comp_core.tcl`) and every
+bench that holds it simulates its extraction (capacitance only); the
+other cells (bias, bottom-plate switches, the vcmp hold switch, array,
+drivers, logic) are simulated from their schematics, which is why signoff
+prints "met on the schematic". So the rows that name the extracted
+comparator (codes, offset, decision) were run with the extracted
+comparator. Worst is the worst over tt, ss_cold and ff_hot (20 fixed-seed
+mismatch samples a corner for the offset, 5 for the decision time), and
+Where names the corner that gave it; function at typical and power run at
+tt alone, and the SAR control rows are logic runs on which no corner
+bears. The run ended SIGNOFF OPEN: the model, the logic flow and the noise
+stretch row are open items, listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole converter on transistors at typical, eight DC inputs from 5% to 95% of full scale | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Whole converter on transistors with the extracted comparator, eight DC inputs from 5% to 95% of full scale, no trim | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Least distance of the array top plate from either rail over every conversion of the codes run | at least 0 | 28.426 | mV | ss_cold | 28.426 | 198.04 | met on the schematic |
-| Comparator offset after auto-zero, no trim, extracted, loaded by the top-plate capacitance: \|mean\| + 3 sigma | at least -1, at most 1 | 0.33938 | mV | ff_hot, 3sigma of 20 samples | -0.18957 | 0.33938 | met on the schematic |
-| A 0.5 mV residue that follows a full-scale opposite decision resolves, extracted, both signs | at most 60 | 15.855 | ns | ss_cold | 9.9778 | 15.855 | met on the schematic |
-| Preamplifier phase margin in its unity-gain reset loop, loaded by the top plate | at least 60 | 92.968 | deg | ff_hot | 92.968 | 94.118 | met on the schematic |
-| Comparator input-referred noise, an estimate from .noise | at most 0.2 | 0.25997 | mV | ff_hot | 0.18738 | 0.25997 | missed on the schematic (stretch) |
-| A 30 mV peak, 1 MHz sine on VDD moves no code from its quiet value | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| VDD plus VREF power at 500 kS/s, transistors | at most 360 | 111.97 | uW | tt | 111.97 | 111.97 | met on the schematic |
+| Whole converter on transistors at typical, eight DC inputs from 5% to 95% of full scale | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Whole converter on transistors with the extracted comparator, eight DC inputs from 5% to 95% of full scale, no trim | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Least distance of the array top plate from either rail over every conversion of the codes run | at least 0 | 190.55 | mV | ss_cold | 190.55 | 316.96 | met on the schematic |
+| Comparator offset after auto-zero, no trim, extracted, loaded by the top-plate capacitance: \|mean\| + 3 sigma | at least -1, at most 1 | -0.85827 | mV | ff_hot, 3sigma of 20 samples | -0.85827 | 0.15279 | met on the schematic |
+| A 0.5 mV residue that follows a full-scale opposite decision resolves, extracted, both signs, each mismatch sample | at most 60 | 21.8 | ns | ss_cold sample 5 | 11.993 | 21.8 | met on the schematic |
+| Preamplifier phase margin in its unity-gain reset loop, loaded by the top plate | at least 60 | 90.597 | deg | ff_hot | 90.597 | 91.251 | met on the schematic |
+| Comparator input-referred noise, an estimate from .noise | at most 0.2 | 0.24286 | mV | ff_hot | 0.1765 | 0.24286 | missed on the schematic (stretch) |
+| A 30 mV peak, 1 MHz sine on VDD moves no code from its quiet value | at most 2 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
+| VDD plus VREF power at 500 kS/s, transistors | at most 360 | 112.99 | uW | tt | 112.99 | 112.99 | met on the schematic |
 | SNDR from the model, 0.9 full-scale sine, 4096 coherent samples | at least 56 |  | dB |  |  |  | not measured |
 | SNDR from the model, stretch | at least 59 |  | dB |  |  |  | not measured (stretch) |
 | Model codes against transistor codes on the eight DC inputs | at most 1 |  | LSB |  |  |  | not measured |
@@ -72,6 +76,22 @@ items, listed in `signoff/pending`.
 | SAR control, worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | SAR control, worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | SAR control, routing violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+
+The offset row's margin fell from 0.34 mV to 0.86 mV at ff_hot when the
+auto-zero switch grew to 6 um to stop its leak at 1.62 V and 85 C
+(`doc/failures/az_leak_low_supply.rst`); it is listed in `signoff/pending`
+as `az_switch_charge`.
+
+The drawn core's own configuration, `signoff run signoff/comp_core.toml`,
+in the same CI run: DRC clean in KLayout's and Magic's decks, LVS matched,
+1142.7 um2, 187.2 fF of extracted wiring, decision time 12.05 to 21.01 ns
+over 5 mismatch samples at each corner, and the planted layout fault caught
+by LVS. It ends SIGNOFF OPEN only because the decision fixture's other
+cells are not drawn (`signoff/pending`).
+
+Records of runs outside CI, each with its run: `doc/crossings.rst` (eight
+crossings of the ranges), `doc/codes_mismatch.rst`, `doc/transitions.rst`,
+`doc/noise_estimate.rst`, `doc/ron_sweep.rst` and `doc/comp_core_layout.rst`.
 
 ## Using it
 
