@@ -112,7 +112,12 @@ configurations (`signoff/comp_core.toml`, the drawn core, then
 
     make check
 
-This is the test command that CI runs (`.ci/run`).
+This is the test command that CI runs (`.ci/run`). Its last clean-clone
+run (commit 672482e, empty HOME) ended with exit 0 after 86.8 minutes of
+wall time and 334 minutes of CPU time on 8 cores, while the crossings ran
+beside it on the same cores; alone it would take about 45 minutes, over the
+30 that CI aims at. Most of it is the fault runs and the psrr and decision
+benches.
 
 `make layout` draws the comparator core in Magic and checks its DRC
 (`doc/comp_core_layout.rst`); `make all` does it too. These targets run long
