@@ -115,7 +115,8 @@ configurations (`signoff/comp_core.toml`, the drawn core, then
 This is the test command that CI runs (`.ci/run`). Its last clean-clone
 run (commit 672482e, empty HOME) ended with exit 0 after 86.8 minutes of
 wall time and 334 minutes of CPU time on 8 cores, while the crossings ran
-beside it on the same cores; alone it would take about 45 minutes, over the
+beside it on the same cores; its CPU time spread over 8 cores is about 42
+minutes, so alone it should take 40 to 50 minutes, over the
 30 that CI aims at. Most of it is the fault runs and the psrr and decision
 benches.
 
