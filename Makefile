@@ -87,3 +87,6 @@ clean:
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk
+include mk/doc.mk

@@ -7,10 +7,10 @@ out=build/rtl
 log=$out/sar_ctrl_tb.log
 mkdir -p "$out"
 
-# Compile the bench and the design
+# Compile the bench, the analog model and the design
 echo "sar bench: compiling into $out"
 if ! iverilog -g2012 -Wall -Wno-timescale -s sar_ctrl_tb -o "$out/sar_ctrl_tb.vvp" \
-    rtl/sar_ctrl_tb.sv rtl/sar_ctrl.sv; then
+    rtl/sar_ctrl_tb.sv rtl/surcap_model.sv rtl/sar_ctrl.sv; then
   echo "sar bench: compile failed" >&2
   exit 2
 fi

@@ -5,7 +5,6 @@ module sar_ctrl_tb;
 
   localparam real PERIOD   = 125.0;
   localparam real SETTLE   = 2.0;
-  localparam real DECISION = 10.0;
   localparam real VREF     = 1.0;
   localparam int  INPUTS   = 14;
   localparam int  REPORTED = 20;
@@ -30,7 +29,7 @@ module sar_ctrl_tb;
 
   logic       clk = 1'b0;
   logic       rst_n;
-  logic       comp = 1'b0;
+  logic       comp;
   logic       az;
   logic       trk_lo;
   logic       trk_msb;
@@ -92,39 +91,22 @@ module sar_ctrl_tb;
       $display("FAIL %t [%s] %s", $realtime, row_name(row), message);
   endtask
 
-  // Model the capacitor array and the comparator
-  // Bits 9 to 0 weigh 2**i units and the dummy one unit, so the array holds
-  // 1024 units. The top plate is at vcm while az is closed, and comp is 1 when
-  // the top plate falls below vcm, that is, when vin is above the trial level.
+  // Convert with the ideal analog model
+  // Without +params the model has ideal unit capacitors, no offset and no
+  // noise, and comp is 1 when vin is above the trial level.
   real vin = 0.0;
-  real sampled_plate [11];
 
-  function automatic real plate_weight(int index);
-    return (index == 10) ? 1.0 : real'(1 << index);
-  endfunction
-
-  function automatic real bottom_plate(int index);
-    if (index == 9 ? trk_msb : trk_lo)
-      return vin;
-    if (index == 10)
-      return 0.0;
-    return dac[index] ? VREF : 0.0;
-  endfunction
-
-  function automatic real top_plate();
-    real sum = 0.0;
-    for (int index = 0; index < 11; index++)
-      sum += plate_weight(index) * (bottom_plate(index) - sampled_plate[index]);
-    return sum / 1024.0;
-  endfunction
-
-  always @(negedge az)
-    for (int index = 0; index < 11; index++)
-      sampled_plate[index] = bottom_plate(index);
-
-  always @(posedge clk)
-    if (stb_en === 1'b1)
-      comp <= #(DECISION) (top_plate() < 0.0);
+  surcap_model analog (
+    .clk       (clk),
+    .az        (az),
+    .trk_lo    (trk_lo),
+    .trk_msb   (trk_msb),
+    .dac       (dac),
+    .stb_en    (stb_en),
+    .vin       (vin),
+    .vin_slope (0.0),
+    .comp      (comp)
+  );
 
   // Track the expected state from the timing table
   bit         running = 1'b0;

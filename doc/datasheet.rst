@@ -1,0 +1,191 @@
+Surcap: 10-bit, 500 kS/s SAR ADC
+=================================
+
+Surcap is a 10-bit successive-approximation ADC for the sensor channels of
+a SKY130 chip. It converts a single-ended input from 0 to 1.0 V against a
+1.0 V reference, at 500 kS/s from an 8 MHz clock, and runs from the 1.62 to
+1.98 V logic supply over -40 to 85 C. The input is sampled on the bottom
+plates of a binary array of 1024 MIM unit capacitors. A stored-offset
+comparator decides every bit: while the input is tracked, a folded-cascode
+preamplifier is closed in unity gain on the array's top plate, so its offset
+is stored there and cancelled at each decision. A StrongARM latch compares
+the preamplifier's output with a passive copy of its load, and an SR latch
+of kit NAND gates holds the decision for the SAR logic.
+
+The converter is a hard macro of SPICE and xschem cells with synthesized
+control logic. You provide the reference, the common-mode voltage, a bias
+current and the clock.
+
+Block diagram
+-------------
+
+::
+
+   vin ──[lvt TGs]─────┐ bottom plates
+   vref ─[lvt PMOS]────┤   cdac: 512 .. 1 and a dummy, 1024 unit cap_mim_m3_1
+   vss ──[NMOS]────────┘        │ top
+   vcm ─[RC]─ hold ─ vcmp ── (+) preamp ── pout ──┬──── (+) StrongARM ── SR latch ── comp
+                        top ── (-)    └─ azsw ─ top   eqsw ─ vcml
+   vcm ─[RC]─ vcml ── eqsw ── pref (passive copy of pout's load) ── (-) StrongARM
+   ibias ── bias ── vbn, vbp, vcasn, vcasp
+   clk ── clkbuf ── sar_ctrl ── az, trk_lo, trk_msb, dac[9:0], stb_en ── drivers
+                            └── data[9:0], done
+
+Pins
+----
+
+=============  =========  ==========================================================
+Pin            Direction  Description
+=============  =========  ==========================================================
+vdd, vss       supply     1.62 to 1.98 V. The macro holds its own decoupling.
+vin            input      Analog input, 0 to 1.0 V.
+vref           input      Reference, 1.0 V. Full scale equals vref.
+vcm            input      Common-mode voltage, 0.9 V. Filtered on chip.
+ibias          input      Bias current, 10 uA into the pin.
+clk            input      Conversion clock, 8 MHz, 50 % duty cycle.
+rst_n          input      Reset, active low. Asserted at once, released on the clock.
+data[9:0]      output     Last code, straight binary, data[9] is the MSB.
+done           output     One-cycle pulse with each new code.
+=============  =========  ==========================================================
+
+Conversion timing
+-----------------
+
+A conversion takes sixteen clock cycles, c0 to c15, so the converter
+delivers one code every 2 us at 8 MHz.
+
+=============  ==================================================================
+Edge           Action
+=============  ==================================================================
+c0 rise        data[9:0] and done take the previous result. az closes and the
+               lower half of the array (bits 8 to 0 and the dummy) tracks vin.
+c1 fall        The MSB capacitor tracks vin.
+c5 rise        az opens. This is the sampling instant.
+c5 fall        The input switches open, and the MSB trial starts.
+c6 to c15      The latch decides bit 9 to bit 0 at each rising edge, and the
+rise           logic takes the decision at the following falling edge.
+=============  ==================================================================
+
+The code of a sample taken at c5 rise appears on data[9:0] at the c0 rise
+that ends its conversion, 11 cycles (1.375 us) after the sampling instant,
+and done is high for that one cycle. Read data[9:0] on the falling edge of
+clk while done is high, or at any time before the next c0 rise.
+
+After rst_n is released, two flops synchronize the release. The converter
+has tracked the input since reset, so the third rising edge after the
+release is c1 of the first conversion and az opens at the seventh. The
+first done pulse carries that conversion's code. While rst_n is low the converter tracks: az is closed, every
+bottom plate is on vin, the latch is idle and done is low. Asserting rst_n
+during a conversion abandons it, and no done pulse follows until a whole
+conversion has finished.
+
+Driving the inputs
+------------------
+
+vin
+  The array loads vin with about 2.7 pF from c0 to c5 (c1 fall for the MSB
+  half). The converter is characterized with a 500 ohm source. When the
+  input switches open at c5 fall, the channel charge of the TGs kicks the
+  pin, and the codes run prints the pin's largest drop as ``vin_dip_mv``;
+  your driver must recover from it before the next c0, more than 1.8 us
+  later. A source with an RC time constant above about 1 ns (500 ohm with
+  the array) adds a fixed delay to the sampling instant, which is harmless,
+  but a source whose impedance changes with the signal adds distortion.
+vref
+  Each trial switches up to 512 units onto vref and off again. Decouple vref
+  off chip with 100 nF and keep the path to the pin within 10 ohm and 2 nH,
+  as in every bench. The on-chip decoupling supplies each step's charge.
+vcm
+  0.9 V from a source of up to 10 kohm. Two on-chip RC filters take their
+  own copies, and one of them is held on a capacitor while the comparator
+  decides, so vcm may carry slow disturbances.
+ibias
+  10 uA into the pin, from a current source. The bias block mirrors it into
+  the preamplifier and cascode voltages. It has no self-biased loop, so it
+  needs no start-up circuit.
+clk
+  8 MHz with a 50 % duty cycle, edges of about 1 ns. A kit clock buffer
+  takes it. The logic and the latch use both edges, so the duty cycle sets
+  the time the array has to settle before each strobe (62.5 ns).
+rst_n
+  Any logic level that meets the clock. Its release is synchronized.
+
+Electrical characteristics
+--------------------------
+
+Every figure in the table comes from the run of ``signoff run
+signoff/surcap.toml`` and ``signoff run signoff/comp_core.toml`` that
+``.ci/run`` made on a clean clone, named under `The run`_ below. Min and Max
+are over the three corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C,
+high resistance and capacitance; ff_hot: ff, 1.98 V, 85 C, low resistance
+and capacitance) and, where the row has them, every fixed-seed mismatch
+sample. Typ is the mean at tt. Margin is the distance of the worst value
+from the specification's limit. For the offset row the values are mean
+minus and plus three sigma at each corner. Rows marked stretch are goals
+beyond the specification's limits.
+
+The source column says where each figure comes from. "Schematic, comparator
+core extracted" means that the comparator core is simulated from its
+extracted layout (capacitance only) and every other cell from its
+schematic. The model rows come from the real-number model, whose
+parameters are measured on those netlists at the same corner and mismatch
+sample.
+
+.. include:: datasheet_table.rst
+
+The run
+~~~~~~~
+
+.. include:: datasheet_run.rst
+
+Typical performance
+-------------------
+
+The spectrum of the model at the near-Nyquist bin, at ss_cold with the
+first mismatch sample, from the model bench of the same run:
+
+.. image:: model_spectrum.png
+
+DNL and INL over all 1024 codes, from a slow ramp of 21,000 conversions in
+the model (``make model-ramp``) with the parameters of the model bench at
+ss_cold, mismatch sample 1. The histogram holds about 20 hits a code, so the
+DNL carries about 0.2 LSB of counting noise:
+
+.. image:: model_linearity.png
+
+The transitions at the major carries, bisected on the transistor converter
+at tt (``make transitions``, ``doc/transitions.rst``). This run was made on
+an earlier tree whose auto-zero switch was W = 2 um instead of 6 um, and it
+has not been repeated on the present tree:
+
+.. image:: transitions.png
+
+The comparator core's layout (``design/layout/comp_core.tcl``,
+``doc/comp_core_layout.rst``):
+
+.. image:: comp_core_layout.png
+
+Open items
+----------
+
+The open items of the design stand in ``signoff/pending``, each with its
+reason. Those that bear on a user are the following.
+
+- Only the comparator core is drawn. The array, the switches, their
+  drivers, the bias and the vcm hold are simulated from their schematics
+  with estimated wire loads, and the logic is routed by the flow but not
+  placed beside the analog cells.
+- The comparator noise estimate misses its 0.2 mV stretch goal at tt and
+  ff_hot, and with it the model's SNDR misses its 59 dB stretch goal at
+  ff_hot. Both are goals beyond the specification's limits.
+- The offset keeps less margin at ff_hot than elsewhere, because the
+  auto-zero switch was widened to stop a leak at 1.62 V and 85 C. Outside
+  the three corners, at ff, 1.62 V and 85 C, the codes read 1 LSB high on
+  six of the eight inputs (``doc/crossings.rst``).
+- The top plate stays inside the rails but comes closer to them than the
+  0.2 V that the design aims at (about 0.19 V at ss_cold).
+- The analog benches run ``sar_ctrl`` as a logic model whose outputs move
+  0.1 ns after the clock. The routed logic takes about 3 ns at the slow
+  corner, which shifts the sampling instant and the trials by that much.
+- The transistor-level transitions were bisected on an earlier tree, and
+  DNL and INL over every code come from the model only.

@@ -97,8 +97,10 @@ crossings of the ranges), `doc/codes_mismatch.rst`, `doc/transitions.rst`,
 
 You need the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45
 with d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with
-`read_slang`, Python 3.11 with NumPy, and `signoff`, the machine's sign-off
-command. Only a run whose
+`read_slang`, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`
+(default `/opt/orfs/flow`, platform sky130hd), Python 3.11 with NumPy
+(and matplotlib for the plots in `doc/`), and `signoff`, the machine's
+sign-off command. Only a run whose
 last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every
 failure stands in `signoff/pending`.
 
@@ -130,6 +132,10 @@ sweeps that are not part of CI, each recorded in `doc/`:
 | `make crossings` | loopgain, offset, decision and codes at eight crossings of the ranges, on 8 cores | `doc/crossings.rst` |
 | `make codes-mismatch` | codes with 5 fixed-seed mismatch samples at ss_cold | `doc/codes_mismatch.rst` |
 | `make transitions` | the transitions at the major carries, bisected on the whole converter at tt | `doc/transitions.rst` |
+| `make model-ramp` | the model bench at ss_cold, then a slow ramp of 21,000 conversions in the model, DNL and INL | `doc/model_linearity.png`, `doc/datasheet.rst` |
+
+`make flow` runs `sar_ctrl` through the stock OpenROAD flow and prints its
+slack and routing figures, as the `flow` bench of CI does.
 
 ## Files
 
@@ -138,10 +144,11 @@ sweeps that are not part of CI, each recorded in `doc/`:
 | `design/xschem/` | leaf cells: preamp, strongarm, azsw, eqsw, refcopy, bpsw, bias |
 | `design/spice/` | hand-written levels above the leaves (comp_core, ctlgen, drivers, vcmhold, surcap_adc), and `cdac.sp` with its generator `gen_cdac.py` |
 | `design/layout/` | the Magic script that draws comp_core |
-| `mk/` | make rules for the logic and the layout |
-| `rtl/` | `sar_ctrl` in SystemVerilog, its d_cosim wrapper, testbench and reset test |
+| `mk/` | make rules for the logic, the layout, the model and the flow |
+| `rtl/` | `sar_ctrl` in SystemVerilog, its d_cosim wrapper, testbench and reset test; the real-number model of the analog part (`surcap_model.sv`) and the converter around it (`model_top.sv`) |
+| `flow/` | the OpenROAD flow configuration, SDC and scripts for `sar_ctrl` |
 | `synth/` | Yosys script and the converter from its netlist to kit-cell SPICE |
-| `benches/` | ngspice decks of every row |
-| `surcap_meas/` | code extraction, spectrum and SNDR, with tests in `tests/` |
+| `benches/` | ngspice decks of every row, and the model and agreement benches (`model.py`, `agreement.py`, with the block runs in `blockruns.py`) |
+| `surcap_meas/` | code extraction, spectrum and SNDR, the model runner and DNL/INL, with tests in `tests/` |
 | `signoff/` | the sign-off configurations (surcap, comp_core, and crossings, transitions and ron_sweep for the make targets), the locked limits and the open items |
-| `doc/` | design review, layout, noise estimate, sweeps and a note on each design failure in `doc/failures/` |
+| `doc/` | the datasheet (`datasheet.rst`), design review, layout, noise estimate, sweeps, the plot scripts and a note on each design failure in `doc/failures/` |
