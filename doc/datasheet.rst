@@ -136,7 +136,14 @@ sample.
 The run
 ~~~~~~~
 
-.. include:: datasheet_run.rst
+The table was written by ``doc/datasheet_table.py`` (``make datasheet``)
+from the ``values.csv`` files of both configurations in the run of
+``.ci/run`` on a clean clone of commit 7dc39e2 on 2026-12-25, with an empty
+HOME. That run ended with exit 0: SIGNOFF PASS for the converter and
+SIGNOFF OPEN for the comparator core, whose decision row is held on the
+schematic until the cells of its fixture are drawn. Later commits change
+only documents and open-item text. The stretch rows (noise and model SNDR)
+are missed at tt and ff_hot, and they gate nothing.
 
 Typical performance
 -------------------
@@ -147,9 +154,11 @@ first mismatch sample, from the model bench of the same run:
 .. image:: model_spectrum.png
 
 DNL and INL over all 1024 codes, from a slow ramp of 21,000 conversions in
-the model (``make model-ramp``) with the parameters of the model bench at
-ss_cold, mismatch sample 1. The histogram holds about 20 hits a code, so the
-DNL carries about 0.2 LSB of counting noise:
+the model (``make model-ramp`` on commit 7dc39e2) with the parameters of the
+model bench at ss_cold, mismatch sample 1. DNL lies within -0.27 and
++0.32 LSB and endpoint INL within -0.37 and +0.25 LSB. The histogram holds
+about 20 hits a code, so the DNL carries about 0.2 LSB of counting noise
+from the comparator noise:
 
 .. image:: model_linearity.png
 

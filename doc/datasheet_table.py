@@ -41,6 +41,30 @@ def read_values(path, prefix=""):
     return rows
 
 
+# Commands that no analog corner bears on, run once
+NO_CORNERS = ("sar_bench", "reset_test", "flow")
+
+
+def run_text(bench, found):
+    if bench in NO_CORNERS:
+        return f"{bench} run once, no analog corner"
+    corners = []
+    samples = 0
+    for where, _ in found:
+        corner = where.replace(",", " ").split()[0]
+        if corner not in corners:
+            corners.append(corner)
+        words = where.replace(",", " ").split()
+        if "samples" in words:
+            samples = max(samples, int(words[words.index("samples") - 1]))
+        elif "sample" in words:
+            samples = max(samples, int(words[words.index("sample") + 1]))
+    text = f"{bench} bench at {', '.join(corners)}"
+    if samples:
+        text += f", {samples} mismatch samples each"
+    return text
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -99,12 +123,15 @@ def main():
         if figures:
             row = [number(min(figures)), number(sum(typical) / len(typical)) if typical else "",
                    number(max(figures)), number(margin(spec, figures))]
-            run = f"{bench}, {len(figures)} values"
+            run = run_text(bench, found)
         else:
             row = ["", "", "", ""]
-            run = f"{bench}, not measured"
+            run = f"{bench} bench, not measured"
+        label = spec.get("about", spec["name"]).replace("|", "\\|")
+        if key.startswith("comp_core_"):
+            label += ", in the comparator core's own configuration"
         lines += [
-            f"   * - {spec.get('about', spec['name'])}{stretch}",
+            f"   * - {label}{stretch}",
             f"     - {row[0]}",
             f"     - {row[1]}",
             f"     - {row[2]}",

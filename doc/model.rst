@@ -90,3 +90,13 @@ Running the model
 example ``python3 -m surcap_meas.model --params params.txt sine --bin 2039``.
 Without ``--params`` the model is ideal, which ``rtl/sar_ctrl_tb.sv`` uses
 to check the logic.
+
+Planted fault
+-------------
+
+``tests/faults/cdac_bit_order.patch`` makes the array writer list the
+bottom-plate ports from b0 up, so that the level above puts the MSB node on
+the one-unit capacitor. Signoff applies it to a copy, rebuilds
+``design/spice/cdac.sp`` and reruns the ``model_sndr`` row. In the run of
+``.ci/run`` on commit 7dc39e2 the model's SNDR fell to 0.93 to 0.97 dB at
+every corner and sample, and the fault was caught.

@@ -41,21 +41,26 @@ to c15 rise.
 
 ## Results
 
-The table is `build/signoff/surcap/spec/table.md` of the run of
-`signoff run signoff/surcap.toml` that `.ci/run` made on a clean clone on
-2026-12-25, at the commit whose auto-zero switch is W = 6 um, L = 1 um.
+The datasheet, `doc/datasheet.rst`, is the user's guide to the converter,
+with every figure over the corners. The table below is
+`build/signoff/surcap/spec/table.md` of the run of
+`signoff run signoff/surcap.toml` that `.ci/run` made on a clean clone of
+commit 7dc39e2 on 2026-12-25 (empty HOME; exit 0, SIGNOFF PASS for surcap and SIGNOFF
+OPEN for comp_core).
 The comparator core is drawn (`design/layout/comp_core.tcl`) and every
 bench that holds it simulates its extraction (capacitance only); the
 other cells (bias, bottom-plate switches, the vcmp hold switch, array,
-drivers, logic) are simulated from their schematics, which is why signoff
-prints "met on the schematic". So the rows that name the extracted
-comparator (codes, offset, decision) were run with the extracted
-comparator. Worst is the worst over tt, ss_cold and ff_hot (20 fixed-seed
-mismatch samples a corner for the offset, 5 for the decision time), and
-Where names the corner that gave it; function at typical and power run at
-tt alone, and the SAR control rows are logic runs on which no corner
-bears. The run ended SIGNOFF OPEN: the model, the logic flow and the noise
-stretch row are open items, listed in `signoff/pending`.
+drivers) are simulated from their schematics, which is why signoff
+prints "met on the schematic". The model rows come from the real-number
+model (`doc/model.rst`), whose parameters the model bench measures on those
+same netlists at each corner and mismatch sample. Worst is the worst over
+tt, ss_cold and ff_hot (20 fixed-seed mismatch samples a corner for the
+offset, 5 for the decision time, 2 for the model), and Where names the
+corner that gave it; function at typical and power run at tt alone, and the
+SAR control rows are logic runs and the stock flow, on which no analog
+corner bears (signoff labels them tt). The converter's run ended SIGNOFF
+PASS. The two stretch rows, which gate nothing, are missed at tt and
+ff_hot, and the design's open items stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,14 +73,14 @@ stretch row are open items, listed in `signoff/pending`.
 | Comparator input-referred noise, an estimate from .noise | at most 0.2 | 0.24286 | mV | ff_hot | 0.1765 | 0.24286 | missed on the schematic (stretch) |
 | A 30 mV peak, 1 MHz sine on VDD moves no code from its quiet value | at most 2 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
 | VDD plus VREF power at 500 kS/s, transistors | at most 360 | 112.99 | uW | tt | 112.99 | 112.99 | met on the schematic |
-| SNDR from the model, 0.9 full-scale sine, 4096 coherent samples | at least 56 |  | dB |  |  |  | not measured |
-| SNDR from the model, stretch | at least 59 |  | dB |  |  |  | not measured (stretch) |
-| Model codes against transistor codes on the eight DC inputs | at most 1 |  | LSB |  |  |  | not measured |
+| SNDR from the model, 0.9 full-scale sine, 4096 coherent samples | at least 56 | 58.216 | dB | ff_hot sample 1 | 58.216 | 59.407 | met on the schematic |
+| SNDR from the model, stretch | at least 59 | 58.216 | dB | ff_hot sample 1 | 58.216 | 59.407 | missed on the schematic (stretch) |
+| Model codes against transistor codes on the eight DC inputs | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | SAR control self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | SAR control reset test in Icarus: outputs with an unknown value after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| SAR control, worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| SAR control, worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| SAR control, routing violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| SAR control, worst setup slack over the slow and fast corners | at least 0 | 2.7494 | ns | tt | 2.7494 | 2.7494 | met |
+| SAR control, worst hold slack over the slow and fast corners | at least 0 | 0.1649 | ns | tt | 0.1649 | 0.1649 | met |
+| SAR control, routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 The offset row's margin fell from 0.34 mV to 0.86 mV at ff_hot when the
 auto-zero switch grew to 6 um to stop its leak at 1.62 V and 85 C
@@ -84,10 +89,14 @@ as `az_switch_charge`.
 
 The drawn core's own configuration, `signoff run signoff/comp_core.toml`,
 in the same CI run: DRC clean in KLayout's and Magic's decks, LVS matched,
-1142.7 um2, 187.2 fF of extracted wiring, decision time 12.05 to 21.01 ns
+1142.7 um2 (187.2 fF of extracted wiring, `doc/comp_core_layout.rst`),
+decision time 11.43 to 21.01 ns
 over 5 mismatch samples at each corner, and the planted layout fault caught
 by LVS. It ends SIGNOFF OPEN only because the decision fixture's other
 cells are not drawn (`signoff/pending`).
+
+The model and its agreement with the transistors are described in
+`doc/model.rst`, and the logic's place and route in `doc/flow.rst`.
 
 Records of runs outside CI, each with its run: `doc/crossings.rst` (eight
 crossings of the ranges), `doc/codes_mismatch.rst`, `doc/transitions.rst`,
@@ -115,12 +124,13 @@ configurations (`signoff/comp_core.toml`, the drawn core, then
     make check
 
 This is the test command that CI runs (`.ci/run`). Its last clean-clone
-run (commit 672482e, empty HOME) ended with exit 0 after 86.8 minutes of
-wall time and 334 minutes of CPU time on 8 cores, while the crossings ran
-beside it on the same cores; its CPU time spread over 8 cores is about 42
-minutes, so alone it should take 40 to 50 minutes, over the
-30 that CI aims at. Most of it is the fault runs and the psrr and decision
-benches.
+run (commit 7dc39e2, empty HOME) ended with exit 0 after 68.6 minutes of
+wall time and 396 minutes of CPU time on 8 cores, with only a two-minute
+model run beside it, so it takes more than twice the 30 minutes that CI
+aims at. The build and the comparator core's configuration took about 20
+minutes (its decision bench 10.4), the converter's benches 43 minutes, of which the power bench (about 30 minutes, the last to
+finish) and the three codes runs of the agreement bench are the longest,
+and its four planted faults 15 minutes.
 
 `make layout` draws the comparator core in Magic and checks its DRC
 (`doc/comp_core_layout.rst`); `make all` does it too. These targets run long
