@@ -83,8 +83,9 @@ Driving the inputs
 ------------------
 
 vin
-  The array loads vin with about 2.7 pF from c0 to c5 (c1 fall for the MSB
-  half). The converter is characterized with a 500 ohm source. When the
+  The array loads vin with about 2.7 pF at tt (the sum of the bit
+  capacitances that the model bench measures) from c0 to c5 (c1 fall for
+  the MSB half). The converter is characterized with a 500 ohm source. When the
   input switches open at c5 fall, the channel charge of the TGs kicks the
   pin, and the codes run prints the pin's largest drop as ``vin_dip_mv``;
   your driver must recover from it before the next c0, more than 1.8 us
@@ -192,9 +193,11 @@ reason. Those that bear on a user are the following.
   the three corners, at ff, 1.62 V and 85 C, the codes read 1 LSB high on
   six of the eight inputs (``doc/crossings.rst``).
 - The top plate stays inside the rails but comes closer to them than the
-  0.2 V that the design aims at (about 0.19 V at ss_cold).
+  0.2 V that the design aims at (190.6 mV at ss_cold in the codes run of
+  the table's CI run).
 - The analog benches run ``sar_ctrl`` as a logic model whose outputs move
-  0.1 ns after the clock. The routed logic takes about 3 ns at the slow
-  corner, which shifts the sampling instant and the trials by that much.
+  0.1 ns after the clock. The routed logic takes 3.0 ns from the clk pin
+  to trk_lo at the slow corner (``doc/flow.rst``), which shifts the sampling
+  instant and the trials by that much.
 - The transistor-level transitions were bisected on an earlier tree, and
   DNL and INL over every code come from the model only.
