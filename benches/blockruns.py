@@ -57,13 +57,12 @@ def subcircuits(path):
     return names
 
 
-def assemble(env, bench, name, extra=(), replace=None):
+def assemble(env, bench, name, extra=()):
     """Write a bench deck that takes the models and cells from signoff.
 
     The deck's includes point into the project, and a file that defines a cell
     of the netlist is left out, as signoff leaves out a deck's own copies.
     """
-    replace = replace or {}
     cells = subcircuits(env["netlist"])
     lines = (ROOT / bench).read_text().splitlines()
     out = [
@@ -75,7 +74,7 @@ def assemble(env, bench, name, extra=(), replace=None):
     for line in lines[1:]:
         match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if match:
-            target = replace.get(match.group(1), ROOT / match.group(1))
+            target = ROOT / match.group(1)
             if subcircuits(target) & cells:
                 out.append(f"* {match.group(1)}: its cells come from the netlist")
                 continue

@@ -103,11 +103,7 @@ module model_top;
       $fatal(1, "model_top: cannot open list %s", path);
     while ($fgets(line, file)) begin
       line_number++;
-      for (int index = 0; index < line.len(); index++)
-        if (line[index] == "#") begin
-          line = line.substr(0, index - 1);
-          break;
-        end
+      line = analog.strip_comment(line);
       case ($sscanf(line, "%s %s", word, rest))
         0, -1: continue;
         1: begin

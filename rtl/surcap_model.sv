@@ -91,6 +91,13 @@ module surcap_model (
     ron_hold = $test$plusargs("ron_mean");
   end
 
+  function automatic string strip_comment(string line);
+    for (int index = 0; index < line.len(); index++)
+      if (line[index] == "#")
+        return line.substr(0, index - 1);
+    return line;
+  endfunction
+
   task automatic parse_real(input string word, output real value, output bit ok);
     string rest;
     ok = $sscanf(word, "%f%s", value, rest) == 1;
@@ -132,11 +139,7 @@ module surcap_model (
       line_number++;
 
       // Drop the comment and split the rest into words
-      for (int index = 0; index < line.len(); index++)
-        if (line[index] == "#") begin
-          line = line.substr(0, index - 1);
-          break;
-        end
+      line = strip_comment(line);
       count = $sscanf(line, "%s %s %s %s", name, first, second, extra);
       if (count <= 0)
         continue;
