@@ -124,10 +124,11 @@ configurations (`signoff/comp_core.toml`, the drawn core, then
     make check
 
 This is the test command that CI runs (`.ci/run`). Its last clean-clone
-run (commit 7dc39e2, empty HOME) ended with exit 0 after 68.6 minutes of
-wall time and 396 minutes of CPU time on 8 cores, with only a two-minute
-model run beside it, so it takes more than twice the 30 minutes that CI
-aims at. The build and the comparator core's configuration took about 20
+run (commit 142727a, empty HOME, FLOW_HOME unset) ended with exit 0 after
+60.1 minutes of wall time and 321 minutes of CPU time on 8 cores, and wrote
+the same values.csv as the run of 7dc39e2 that the tables quote, which took
+68.6 minutes with a two-minute model run beside it. CI so takes about twice
+the 30 minutes that it aims at. The build and the comparator core's configuration took about 20
 minutes (its decision bench 10.4), the converter's benches 43 minutes, of which the power bench (about 30 minutes, the last to
 finish) and the three codes runs of the agreement bench are the longest,
 and its four planted faults 15 minutes.
