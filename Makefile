@@ -36,11 +36,20 @@ signoff: all
 	signoff run signoff/surcap.toml
 
 # Run everything that CI runs
-# Both configurations run even when the first fails
+# The two configurations run side by side, so that the drawn core's
+# decision runs fill the cores that the converter's long runs leave; both
+# run even when the other fails, and the core's report follows the
+# converter's.
+CORE_JOBS ?= 2
+ADC_JOBS ?= 6
+
 check: all test
+	@mkdir -p build
 	@status=0; \
-	signoff run signoff/comp_core.toml || status=1; \
-	signoff run signoff/surcap.toml || status=1; \
+	signoff run signoff/comp_core.toml -j $(CORE_JOBS) > build/comp_core_signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/surcap.toml -j $(ADC_JOBS) || status=1; \
+	wait $$core || status=1; \
+	cat build/comp_core_signoff.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Convert the codes inputs at typical and print the codes

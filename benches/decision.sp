@@ -45,6 +45,12 @@ ccomp comp 0 5f
 .control
 set num_threads=1
 
+* Each run sets the input and the controls with alter, which keeps the
+* netlist and its devices as parsed. alterparam would need a reset, which
+* parses the netlist again and, with the kit's mismatch statements, takes
+* about a third of a run. The altered values are vectors, so they keep
+* full precision.
+
 * Results live in the constants plot, which every tran plot can see
 let lo = 0
 let hi = 0
@@ -54,6 +60,8 @@ let trip = 0
 let case = 0
 let want = 0
 let first_ok = 0
+let right = 0
+let ok = 0
 let t_case = 0
 let t_dec_ns = 0
 let trip_mv = 0
@@ -61,27 +69,114 @@ let settled = 0
 let pass = 0
 let check = 0
 let later = 0
+let probe_x = 0
+let probe_high = 0
+let high = 0
+let t_read = 0
+let t_end = 0
+let t_cross_hi = 0
+let t_cross_latest = 0
+
+* The deck's values, read from its sources before any run
+let vd = @vsup[dc]
+let vhalf = 0.5*vd
+let vin_half = @vin_src[dc]
+let v_in = vin_half
+* First strobe at c6 rise, reset at c6 fall, second strobe sdel after the
+* edge: stb[10] and stb[12] are the second strobe's corners
+let stb = vector(14)
+let stb[0] = 0
+let stb[1] = 0
+let stb[2] = 375n
+let stb[3] = 0
+let stb[4] = 376n
+let stb[5] = vd
+let stb[6] = 437.5n
+let stb[7] = vd
+let stb[8] = 438.5n
+let stb[9] = 0
+let stb[10] = 437.5n + 62.5n
+let stb[11] = 0
+let stb[12] = 438.5n + 62.5n
+let stb[13] = vd
+let dhi = vector(10)
+let dhi[0] = 0
+let dhi[1] = 0
+let dhi[2] = 313n
+let dhi[3] = 0
+let dhi[4] = 313.2n
+let dhi[5] = vd
+let dhi[6] = 438n
+let dhi[7] = vd
+let dhi[8] = 438.2n
+let dhi[9] = vd
+let dlo = vector(10)
+let dlo[0] = 0
+let dlo[1] = 0
+let dlo[2] = 313n
+let dlo[3] = 0
+let dlo[4] = 313.2n
+let dlo[5] = 0
+let dlo[6] = 438n
+let dlo[7] = 0
+let dlo[8] = 438.2n
+let dlo[9] = 0
 
 * Trip point: the MSB trial decided at c6 rise, bisected on the input
-alterparam hi0 = 1
-alterparam lo0 = 0
-alterparam hi1 = 1
-alterparam lo1 = 0
+* The search ends on the cell of an 11-step bisection of +-10 mV. After the
+* middle point it first tries the grid point 1/16 of the window away on the
+* trip's side (0.625 mV): when the trip lies inside, that one run stands for
+* the four bisection steps down to it, and otherwise the bisection goes on
+* from the middle point and takes that run's result when it reaches the
+* point again. Either way the comparator, which is monotonic in the input,
+* gives the same cell.
+* First trial: MSB half on vref, lower half on vss; second trial the same
+alter @vdhi[pwl] = dhi
+alter @vdlo[pwl] = dlo
+alter @vstb[pwl] = stb
 let lo = -10m
 let hi = 10m
 let step = 0
+let probe_x = 20m
+let probe_high = 0
 while step lt 11
   let mid = (lo + hi)/2
-  alterparam dvin = $&mid
-  reset
-  tran 5n 400n
-  meas tran v_comp find v(comp) at=398n
-  if v_comp gt 0.5*v(vdd)[0]
+  if mid = probe_x
+    let high = probe_high
+  else
+    let v_in = vin_half + mid
+    alter vin_src dc = v_in
+    tran 5n 400n
+    meas tran v_comp find v(comp) at=398n
+    let high = v_comp gt vhalf
+  end
+  if high = 1
     let hi = mid
   else
     let lo = mid
   end
   let step = step + 1
+  if step = 1
+    if high = 1
+      let probe_x = lo/16
+    else
+      let probe_x = hi/16
+    end
+    let v_in = vin_half + probe_x
+    alter vin_src dc = v_in
+    tran 5n 400n
+    meas tran v_comp find v(comp) at=398n
+    let probe_high = v_comp gt vhalf
+    * Unless the trip lies beyond the grid point, the steps down to it are known
+    if probe_high ne high
+      if high = 1
+        let lo = probe_x
+      else
+        let hi = probe_x
+      end
+      let step = 5
+    end
+  end
 end
 let trip = (lo + hi)/2
 let trip_mv = 1000*trip
@@ -94,39 +189,56 @@ echo "trip point $&trip_mv mV above vref/2"
 let case = 1
 while case lt 3
   if case = 1
-    alterparam hi0 = 1
-    alterparam lo0 = 1
+    let dhi[5] = vd
+    let dhi[7] = vd
+    let dlo[5] = vd
+    let dlo[7] = vd
     let mid = trip + 0.5m
     let want = 1
   else
-    alterparam hi0 = 0
-    alterparam lo0 = 0
+    let dhi[5] = 0
+    let dhi[7] = 0
+    let dlo[5] = 0
+    let dlo[7] = 0
     let mid = trip - 0.5m
     let want = 0
   end
-  alterparam dvin = $&mid
+  alter @vdhi[pwl] = dhi
+  alter @vdlo[pwl] = dlo
+  let v_in = vin_half + mid
+  alter vin_src dc = v_in
 
   * The latest strobe must give the right bit, after a right first decision
-  alterparam sdel = 62.5n
-  reset
+  let stb[10] = 437.5n + 62.5n
+  let stb[12] = 438.5n + 62.5n
+  alter @vstb[pwl] = stb
   tran 5n 530n
   meas tran v_first find v(comp) at=436n
   meas tran v_last find v(comp) at=525n
   let first_ok = 0
   if want = 1
-    if v_first lt 0.5*v(vdd)[0]
+    if v_first lt vhalf
       let first_ok = 1
     end
-    let right = v_last gt 0.5*v(vdd)[0]
+    let right = v_last gt vhalf
   else
-    if v_first gt 0.5*v(vdd)[0]
+    if v_first gt vhalf
       let first_ok = 1
     end
-    let right = v_last lt 0.5*v(vdd)[0]
+    let right = v_last lt vhalf
   end
   if first_ok = 0
     echo "error: case $&case: the full-scale first decision is wrong"
     let void_the_run = no_such_vector
+  end
+  if right = 1
+    if want = 1
+      meas tran t_cross when v(comp)=$&vhalf rise=1 td=438n
+    else
+      meas tran t_cross when v(comp)=$&vhalf fall=1 td=438n
+    end
+    let t_cross_latest = t_cross
+    let t_cross_hi = t_cross
   end
 
   if right = 0
@@ -137,6 +249,9 @@ while case lt 3
     * right bit at four later strobes spread up to 62.5 ns. A wrong bit at
     * one of them means the bisection stopped on a strobe that the latch
     * offset decided, so the search starts again above that strobe.
+    * Each run ends 1 ns after its reading. The run that moves the upper end
+    * keeps its SR latch crossing, so the earliest right strobe needs no
+    * run of its own.
     let lo = 2n
     let hi = 62.5n
     let settled = 0
@@ -145,18 +260,26 @@ while case lt 3
       let step = 0
       while step lt 7
         let mid = (lo + hi)/2
-        alterparam sdel = $&mid
-        reset
-        tran 5n 530n
+        let stb[10] = 437.5n + mid
+        let stb[12] = 438.5n + mid
+        alter @vstb[pwl] = stb
         let t_read = 437.5n + mid + 25n
+        let t_end = t_read + 1n
+        tran 5n $&t_end
         meas tran v_read find v(comp) at=$&t_read
         if want = 1
-          let ok = v_read gt 0.5*v(vdd)[0]
+          let ok = v_read gt vhalf
         else
-          let ok = v_read lt 0.5*v(vdd)[0]
+          let ok = v_read lt vhalf
         end
         if ok = 1
           let hi = mid
+          if want = 1
+            meas tran t_cross when v(comp)=$&vhalf rise=1 td=438n
+          else
+            meas tran t_cross when v(comp)=$&vhalf fall=1 td=438n
+          end
+          let t_cross_hi = t_cross
         else
           let lo = mid
         end
@@ -167,21 +290,24 @@ while case lt 3
       let check = 1
       while check lt 5
         let later = hi + check*(62.5n - hi)/5
-        alterparam sdel = $&later
-        reset
-        tran 5n 530n
+        let stb[10] = 437.5n + later
+        let stb[12] = 438.5n + later
+        alter @vstb[pwl] = stb
         let t_read = 437.5n + later + 25n
+        let t_end = t_read + 1n
+        tran 5n $&t_end
         meas tran v_read find v(comp) at=$&t_read
         if want = 1
-          let ok = v_read gt 0.5*v(vdd)[0]
+          let ok = v_read gt vhalf
         else
-          let ok = v_read lt 0.5*v(vdd)[0]
+          let ok = v_read lt vhalf
         end
         if ok = 0
           echo "case $&case: wrong bit at strobe $&later s, after a right one at $&hi s"
           let settled = 0
           let lo = later
           let hi = 62.5n
+          let t_cross_hi = t_cross_latest
           break
         end
         let check = check + 1
@@ -198,16 +324,7 @@ while case lt 3
     else
       * At the earliest right strobe, the time from the residue edge to the
       * SR latch output crossing mid-supply: strobe delay plus latch and SR
-      alterparam sdel = $&hi
-      reset
-      tran 5n 530n
-      let vhalf = 0.5*v(vdd)[0]
-      if want = 1
-        meas tran t_cross when v(comp)=$&vhalf rise=1 td=438n
-      else
-        meas tran t_cross when v(comp)=$&vhalf fall=1 td=438n
-      end
-      let t_case = 1e9*(t_cross - 437.5n)
+      let t_case = 1e9*(t_cross_hi - 437.5n)
       echo "case $&case: earliest strobe $&hi s, comp at $&t_case ns"
     end
   end

@@ -39,36 +39,84 @@ ccomp comp 0 5f
 set num_threads=1
 
 * Bisect the input about vref/2, one fixed set of devices throughout
+* Each run sets the input with alter, which keeps the netlist and its
+* devices as parsed. alterparam would need a reset, which parses the
+* netlist again and, with the kit's mismatch statements, takes about a
+* third of a run. The altered value is a vector, so it keeps full precision.
+* The search ends on the cell of an 11-step bisection of +-10 mV. After the
+* middle point it first tries the grid point 1/16 of the window away on the
+* trip's side (0.625 mV): when the trip lies inside, that one run stands for
+* the four bisection steps down to it, and otherwise the bisection goes on
+* from the middle point and takes that run's result when it reaches the
+* point again. Either way the comparator, which is monotonic in the input,
+* gives the same cell.
+* Results live in the constants plot, which every tran plot can see
+let vhalf = 0.5*@vsup[dc]
+let vin_half = @vin_src[dc]
+let v_in = vin_half
 let lo = -10m
 let hi = 10m
 let step = 0
-* Results live in the constants plot, which every tran plot can see
 let top_first = 0
 let offset_mv = 0
+let mid = 0
+let high = 0
+let probe_x = 20m
+let probe_high = 0
 while step lt 11
   let mid = (lo + hi)/2
-  alterparam dvin = $&mid
-  reset
-  tran 5n 390n
-  meas tran v_comp find v(comp) at=388n
-  meas tran v_top find v(top) at=249n
-  if step = 0
-    let top_first = v_top
+  if mid = probe_x
+    let high = probe_high
+    echo "step $&step: dvin $&mid, taken from the probe run"
+  else
+    let v_in = vin_half + mid
+    alter vin_src dc = v_in
+    tran 5n 390n
+    meas tran v_comp find v(comp) at=388n
+    meas tran v_top find v(top) at=249n
+    if step = 0
+      let top_first = v_top
+    end
+    let high = v_comp gt vhalf
+    echo "step $&step: dvin $&mid, comp $&v_comp"
   end
-  if v_comp gt 0.5*v(vdd)[0]
+  if high = 1
     let hi = mid
   else
     let lo = mid
   end
-  echo "step $&step: dvin $&mid, comp $&v_comp"
   let step = step + 1
+  if step = 1
+    if high = 1
+      let probe_x = lo/16
+    else
+      let probe_x = hi/16
+    end
+    let v_in = vin_half + probe_x
+    alter vin_src dc = v_in
+    tran 5n 390n
+    meas tran v_comp find v(comp) at=388n
+    let probe_high = v_comp gt vhalf
+    echo "probe: dvin $&probe_x, comp $&v_comp"
+    * Unless the trip lies beyond the grid point, the steps down to it are known
+    if probe_high ne high
+      if high = 1
+        let lo = probe_x
+      else
+        let hi = probe_x
+      end
+      let step = 5
+    end
+  end
 end
 let offset_mv = 1000*(lo + hi)/2
 
 * Repeat the first step: the devices must be the same ones
-alterparam dvin = 0
-reset
-tran 5n 390n
+* It reads the top plate at 249 ns: every step before the clock's breakpoint
+* at 250 ns is that of the full run, so it runs only to 251 ns.
+let v_in = vin_half
+alter vin_src dc = v_in
+tran 5n 251n
 meas tran v_top_repeat find v(top) at=249n
 let repeat_uv = 1e6*abs(v_top_repeat - top_first)
 if repeat_uv gt 0.001
