@@ -332,6 +332,11 @@ while case lt 3
     let t_dec_ns = t_case
   end
   let case = case + 1
+
+  * A case that never resolves sets the figure, so the other need not run
+  if t_dec_ns = 1000
+    break
+  end
 end
 
 print trip_mv t_dec_ns
