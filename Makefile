@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := preamp strongarm azsw eqsw refcopy bpsw bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cdac check-cdac test signoff check codes ron-sweep crossings codes-mismatch transitions clean
+.PHONY: all netlist cdac check-cdac test signoff check codes ron-sweep crossings codes-mismatch powerup offset-history transitions clean
 
 all: netlist check-cdac rtl synth layout
 
@@ -86,6 +86,30 @@ build/crossings/%.log:
 codes-mismatch: all
 	signoff sim signoff/surcap.toml codes --corner ss_cold --samples 5 --out build/codes_mismatch
 	@grep -h -E '^(code|ideal)_[0-9]+ = |^err_max_lsb = |^top_headroom_mv = ' build/codes_mismatch/spec/codes/*/post.log
+
+# Power the converter up from 0 V at three corners (not run in CI)
+POWERUP_CORNERS := tt ss_cold ff_hot
+POWERUP_FIGURES := code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 first_code \
+  conversions_to_settle wake_up_us vcml_at_first_sample_mv vcmp_at_first_sample_mv top_at_first_sample_mv
+
+powerup: all
+	signoff sim signoff/powerup.toml powerup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/powerup
+	@status=0; \
+	for corner in $(POWERUP_CORNERS); do \
+	  log=build/powerup/spec/powerup/$$corner/run.log; \
+	  echo "$$corner:"; \
+	  grep -E '^(code_[0-9]+|first_code|conversions_to_settle|wake_up_us|[a-z]+_at_[a-z0-9_]+_mv) += ' $$log; \
+	  for figure in $(POWERUP_FIGURES); do \
+	    grep -q -E "^$$figure += " $$log || { echo "$$corner: no $$figure in $$log"; status=1; }; \
+	  done; \
+	done; \
+	exit $$status
+
+# Bisect the offset after four full-scale conversions at tt and ff_hot (not run in CI)
+offset-history: all
+	signoff sim signoff/offset_history.toml offset_history offset --corner tt,ff_hot --samples 0 -j 4 --out build/offset_history
+	@grep -H -E '^(trip_[a-z_]+_mv|vcml_[a-z_]+_mv) = ' build/offset_history/spec/offset_history/*/run.log
+	@grep -H -E '^const.offset_mv = |^offset_mv = ' build/offset_history/spec/offset/*/run.log
 
 # Bisect the transitions at the major carries at tt (not run in CI)
 transitions: all

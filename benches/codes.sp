@@ -52,7 +52,7 @@ cld done 0 10f
 
 .options klu
 .tran 5n 20.7u
-.save v(vin_src) v(vin) v(vref_src) v(xadc.top) v(vdd) v(rst_n) v(xadc.az) v(done)
+.save v(vin_src) v(vin) v(vref_src) v(xadc.top) v(vdd) v(rst_n) v(xadc.az) v(done) v(xadc.vcml)
 + v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 
 .control
@@ -75,6 +75,14 @@ end
 let window = window*(v(vin_src) gt 0.9*v(vref_src))
 let vin_dip_mv = 1000*vecmax(vin_drop*window)
 print vin_dip_mv
+
+* The latch reference's largest excursion from its rest level
+* Equalize pulses empty pout and pref into vcml, by an amount that follows
+* the decisions, and the preamp starts each bit from vcml. The run starts
+* from the operating point, where no equalize current has flowed yet.
+let vcml_dev = abs(v(xadc.vcml) - v(xadc.vcml)[0])
+let vcml_excursion_mv = 1000*vecmax(vcml_dev)
+print vcml_excursion_mv
 
 set wr_singlescale
 set wr_vecnames

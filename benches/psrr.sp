@@ -34,14 +34,18 @@ lsup vdd_l vdd 1n
 * Each change ramps over the 40 ns from 60 ns to 20 ns ahead of c0: the LSB
 * of the conversion before has been taken at c15 fall, and the supply never
 * steps.
+* The sampling instant (c5 rise) comes 625 ns, 0.625 of a period, after c0,
+* so a phase p at c0 holds sin(p + 225 deg) of the ripple on the array. The
+* four phases 45, 135, 225 and 315 deg sample its negative peak, its
+* rising zero, its positive peak and its falling zero.
 vgate ripple_gate 0 pwl(0 0
 + 6440n 0 6480n 1 14440n 1 14480n 0
 + 16440n 0 16480n 1 24440n 1 24480n 0
 + 26440n 0 26480n 1)
-vphase ripple_phase 0 pwl(0 0
-+ 8440n 0 8480n 90 10440n 90 10480n 180 12440n 180 12480n 270 14440n 270 14480n 0
-+ 18440n 0 18480n 90 20440n 90 20480n 180 22440n 180 22480n 270 24440n 270 24480n 0
-+ 28440n 0 28480n 90 30440n 90 30480n 180 32440n 180 32480n 270)
+vphase ripple_phase 0 pwl(0 45
++ 8440n 45 8480n 135 10440n 135 10480n 225 12440n 225 12480n 315 14440n 315 14480n 45
++ 18440n 45 18480n 135 20440n 135 20480n 225 22440n 225 22480n 315 24440n 315 24480n 45
++ 28440n 45 28480n 135 30440n 135 30480n 225 32440n 225 32480n 315)
 
 * Clock and reset, 50 ohm and 1 ns edges
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)

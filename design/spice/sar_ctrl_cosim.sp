@@ -1,11 +1,14 @@
 * SAR control, Icarus co-simulation
 * The model is build/rtl/sar_ctrl_cosim.vvp, made by make rtl. Inputs switch at
-* vdd/2 and outputs swing from 0 to vdd with 200 ps edges. Each bridge adds
-* 10 ps of delay and the model 100 ps, about a third of a kit flop's clock to
-* output delay. With 10 ps the analog solver, after d_cosim had cut its step
-* at a new output, sometimes retook the step short of the Icarus time, and
-* the shim reported a time reversal (doc/failures/cosim_time_reversal.rst). The vdd
-* and vss pins are not connected.
+* vdd/2 and outputs swing from 0 to vdd with 200 ps edges. The input bridge
+* adds 10 ps. Every output moves as late as the routed logic's slowest one:
+* the flow's final report at the slow corner puts trk_lo 3.0 ns after the
+* clk pin (doc/flow.rst), so the model adds 2.89 ns and the output edge
+* crosses vdd/2 10 ps + 2.89 ns + 100 ps = 3.0 ns after clk does, at every
+* corner (late at tt and ff_hot, where the logic is faster). A model delay of
+* 10 ps once let the analog solver retake a step short of the Icarus time
+* (doc/failures/cosim_time_reversal.rst). The vdd and vss pins are not
+* connected.
 * signoff replaces $ROOT in sim_args. A plain ngspice run leaves it as it is,
 * so such a run needs a copy with the path written out.
 
@@ -25,7 +28,7 @@ alogic [clk_d rst_n_d comp_d]
 +  data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d]
 + sar_ctrl_logic
 .model sar_ctrl_logic d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"] delay=100p
++ sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"] delay=2.89n
 
 * Convert outputs
 aout

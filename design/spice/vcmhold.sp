@@ -21,7 +21,12 @@ xhold vdd vcmf vcmp azb azd azsw
 xccmp vss vcmp vss vss sky130_fd_pr__nfet_01v8 L=8 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * Latch reference
-xrcml vcm vcml vss sky130_fd_pr__res_high_po_0p35 L=150
+* The equalize pulses empty pout and pref into vcml by amounts that follow
+* the decisions, and the preamp starts every bit from vcml. About 9 kohm
+* lets vcml recover within a bit cycle, where 137 kohm kept the code
+* history on it (doc/vcml_history.rst). vcml is common to pout and pref,
+* so its filter need not take out vcm's noise.
+xrcml vcm vcml vss sky130_fd_pr__res_high_po_0p35 L=10
 xccml vss vcml vss vss sky130_fd_pr__nfet_01v8 L=8 W=180 nf=9 ad=13.05 as=15.66 pd=189.6 ps=227.5
 
 * Estimated wire loads
