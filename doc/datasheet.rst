@@ -74,7 +74,17 @@ clk while done is high, or at any time before the next c0 rise.
 After rst_n is released, two flops synchronize the release. The converter
 has tracked the input since reset, so the third rising edge after the
 release is c1 of the first conversion and az opens at the seventh. The
-first done pulse carries that conversion's code. While rst_n is low the converter tracks: az is closed, every
+first done pulse carries that conversion's code.
+
+After a cold start with the reset released 1 us after the supplies are up,
+the first code is right at tt and ff_hot, 3.1 us after the supplies. At
+ss_cold the first code read 343 for an input in the middle of code 341,
+because the held reference vcmp is still charging through its hold switch at
+the first sampling instant, and every code from the second conversion on is
+right, 5.1 us after the supplies (``make powerup``, ``doc/powerup.rst``).
+Discard the first code after a cold start, or release rst_n later.
+
+While rst_n is low the converter tracks: az is closed, every
 bottom plate is on vin, the latch is idle and done is low. Asserting rst_n
 during a conversion abandons it, and no done pulse follows until a whole
 conversion has finished.
@@ -196,8 +206,13 @@ reason. Those that bear on a user are the following.
   0.2 V that the design aims at (190.6 mV at ss_cold in the codes run of
   the table's CI run).
 - The analog benches run ``sar_ctrl`` as a logic model whose outputs move
-  0.1 ns after the clock. The routed logic takes 3.0 ns from the clk pin
-  to trk_lo at the slow corner (``doc/flow.rst``), which shifts the sampling
-  instant and the trials by that much.
+  3.0 ns after the clock at every corner, the routed logic's slowest output
+  at the slow corner (``doc/flow.rst``). The power bench runs the Yosys
+  netlist as kit cells, without the flow's clock tree and port buffers.
+- After four full-scale conversions the comparator's trip point moves by up
+  to 117 uV at tt and 68 uV at ff_hot (``doc/vcml_history.rst``), about
+  0.1 LSB, which no CI row holds.
+- At ss_cold the first code after a cold start can be wrong (see
+  `Conversion timing`_).
 - The transistor-level transitions were bisected on an earlier tree, and
   DNL and INL over every code come from the model only.

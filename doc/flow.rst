@@ -56,10 +56,9 @@ Limitations
 The flow's final report extracts one typical RC for both corners, not the
 highest RC at the slow corner and the lowest at the fast one. The routed
 block is not merged with the analog cells, and the analog benches run
-``sar_ctrl`` through d_cosim, whose outputs move 0.1 ns after the clock,
-while the routed logic moves trk_lo 3.0 ns after the clk pin at the slow
-corner (the worst setup path of the final report; ``cosim_output_delay`` in
-``signoff/pending``). The power bench runs
+``sar_ctrl`` through d_cosim, whose outputs all move 3.0 ns after the clk
+pin at every corner, as late as the routed logic moves trk_lo at the slow
+corner (the worst setup path of the final report). The power bench runs
 the Yosys netlist as kit cells, without the flow's clock tree and port
 buffers.
 
