@@ -36,19 +36,22 @@ signoff: all
 	signoff run signoff/surcap.toml
 
 # Run everything that CI runs
-# The two configurations run side by side, so that the drawn core's
-# decision runs fill the cores that the converter's long runs leave; both
-# run even when the other fails, and the core's report follows the
-# converter's.
-CORE_JOBS ?= 2
-ADC_JOBS ?= 6
+# The converter's configuration takes every core, and the drawn core's
+# starts on six of them once the converter's rows are done: the planted
+# faults that follow run two simulations at a time and leave the rest idle.
+# Both run even when the other fails, and the core's report follows.
+ADC_JOBS ?= 8
+CORE_JOBS ?= 6
+ADC_VALUES := build/signoff/surcap/spec/values.csv
 
 check: all test
 	@mkdir -p build
+	@rm -f $(ADC_VALUES)
 	@status=0; \
-	signoff run signoff/comp_core.toml -j $(CORE_JOBS) > build/comp_core_signoff.log 2>&1 & core=$$!; \
-	signoff run signoff/surcap.toml -j $(ADC_JOBS) || status=1; \
-	wait $$core || status=1; \
+	signoff run signoff/surcap.toml -j $(ADC_JOBS) & adc=$$!; \
+	while kill -0 $$adc 2>/dev/null && [ ! -f $(ADC_VALUES) ]; do sleep 5; done; \
+	signoff run signoff/comp_core.toml -j $(CORE_JOBS) > build/comp_core_signoff.log 2>&1 || status=1; \
+	wait $$adc || status=1; \
 	cat build/comp_core_signoff.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
