@@ -149,7 +149,7 @@ The run
 
 The table was written by ``doc/datasheet_table.py`` (``make datasheet``)
 from the ``values.csv`` files of both configurations in the run of
-``.ci/run`` on a clean clone of commit 7dc39e2 on 2026-12-25, with an empty
+``.ci/run`` on a clean clone of commit d1a4e4a on 2026-12-25, with an empty
 HOME. That run ended with exit 0: SIGNOFF PASS for the converter and
 SIGNOFF OPEN for the comparator core, whose decision row is held on the
 schematic until the cells of its fixture are drawn. Later commits change
@@ -203,7 +203,7 @@ reason. Those that bear on a user are the following.
   the three corners, at ff, 1.62 V and 85 C, the codes read 1 LSB high on
   six of the eight inputs (``doc/crossings.rst``).
 - The top plate stays inside the rails but comes closer to them than the
-  0.2 V that the design aims at (190.6 mV at ss_cold in the codes run of
+  0.2 V that the design aims at (190.7 mV at ss_cold in the codes run of
   the table's CI run).
 - The analog benches run ``sar_ctrl`` as a logic model whose outputs move
   3.0 ns after the clock at every corner, the routed logic's slowest output

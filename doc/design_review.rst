@@ -5,7 +5,8 @@ The plan's review found R1 to R9 by reading and hand calculation. A second
 reading of the plan and the specification raised three more cases, C1 to C3
 below. This table says, for each, what fails, how badly, what was built
 about it and which run covers it. A review of the first circuit then
-found D1 to D6, at the end. "CI" means the runs of
+found D1 to D6, and a review of the whole converter after them found E1 to
+E7, at the end. "CI" means the runs of
 ``signoff run signoff/surcap.toml`` and ``signoff run
 signoff/comp_core.toml`` that ``.ci/run`` makes. Figures quoted here come
 from the runs that are named beside them. R1 to R9 and C1 to C3 quote the
@@ -368,3 +369,148 @@ Fix as built
   mismatch, so that the array's mismatch is not counted twice.
 Covered by
   The offset row, 20 samples at each corner in CI.
+
+E1: supply ripple never sampled at its peak
+-------------------------------------------
+
+Failing case
+  ``benches/psrr.sp`` gave the ripple the phases 0, 90, 180 and 270 deg
+  at c0. The sampling instant comes 625 ns, 0.625 of a ripple period,
+  later, so the array always held sin(phase + 225 deg) = +-0.707 of the
+  ripple, never its peak or its steepest slope.
+Severity
+  The supply-rejection figure could be optimistic by up to 1.41x.
+Fix as built
+  The phases at c0 are 45, 135, 225 and 315 deg, so the sampling instant
+  sees the ripple's negative peak, its rising zero, its positive peak and
+  its falling zero.
+Covered by
+  supply_rejection in CI at every corner: 0, 0 and 1 LSB at tt, ss_cold and
+  ff_hot in the clean-clone CI run of commit d1a4e4a. At ff_hot the 10 %
+  input read 103 instead of 102 with the positive peak (225 deg) and the
+  falling zero (315 deg) on the sample. The old phases gave 0, 0 and 1 LSB
+  too (``signoff run`` of commit 9283a53).
+
+E2: code history on the latch reference
+---------------------------------------
+
+Failing case
+  The equalize pulses empty pout and pref into vcml by amounts that follow
+  the decisions, about 0.36 uA averaged over a conversion, and through its
+  137 kohm filter vcml moved by up to 54 mV (``doc/failures/vcmp_drift.rst``).
+  The preamp starts every bit from vcml, so the trip point followed the
+  earlier decisions. The offset and decision benches start from the
+  operating point, where no equalize current has flowed, so no row saw it.
+Severity
+  An error of the code history, estimated at 55 uV at tt and 160 uV at
+  ff_hot from the excursion and the preamp's gain.
+Fix as built
+  The codes bench prints ``vcml_excursion_mv``. vcml's filter resistor is
+  about 9.1 kohm instead of 137 kohm. ``benches/offset_history.sp``
+  (``make offset-history``, ``doc/vcml_history.rst``) bisects the offset
+  bench's trip point after two full-scale conversions of each sign, in
+  either order. The smaller resistor cut the worst shift at ff_hot from
+  117 to 68 uV and vcml's excursion in that run from 109 to 25 mV, but the
+  shift is 117 uV at tt, where the gain is highest. A run with the nodes
+  saved points at the state that the history leaves on pref, which
+  survives the az phase. The 50 uV aimed at is not
+  met, and ``offset_history`` stands in ``signoff/pending``.
+Covered by
+  ``make offset-history`` (not in CI), and ``vcml_excursion_mv`` in the
+  codes run of CI: 49.3, 42.9 and 53.0 mV at tt, ss_cold and ff_hot in
+  the clean-clone CI run of commit d1a4e4a, every code exact, against
+  34.1 mV at tt with the 137 kohm resistor on a copy of the tree. The
+  largest single move did not shrink with the resistor
+  (``doc/vcml_history.rst``).
+
+E3: power-up never simulated
+----------------------------
+
+Failing case
+  Every bench starts from the operating point with the filters settled,
+  while the datasheet promised a right first code.
+Severity
+  A wrong first code after a cold start would be seen by no run.
+Fix as built
+  ``benches/powerup.sp`` (``make powerup``, ``doc/powerup.rst``) ramps
+  vdd, vref, vcm and ibias from 0 over 1 us with ``uic``, releases rst_n
+  1 us later and converts the middle of code 341 eight times. At tt and
+  ff_hot every code is right and the converter is awake 3.1 us after the
+  supplies. At ss_cold the first code is 343, because vcmp is still
+  charging through its hold switch at the first sampling instant, and the
+  codes are right from the second conversion, 5.1 us after the supplies.
+  No circuit was changed for it. The datasheet now states the wake-up and
+  tells you to discard the first code, and ``powerup_first_code`` stands
+  in ``signoff/pending``.
+Covered by
+  ``make powerup`` at tt, ss_cold and ff_hot (not in CI).
+
+E4: no code-dependent term in the model
+---------------------------------------
+
+Failing case
+  The model has no code-dependent error, and nothing measures one below
+  0.5 LSB: the agreement row converts inputs in the middle of their codes,
+  and the transitions run, made on the W = 2 um tree and never finished,
+  found 510/511 and 766/767 above their ideal inputs with no mismatch.
+Severity
+  The model's linearity and SNDR may be optimistic.
+Fix as built
+  None yet. Open, as ``model_code_dependence`` in ``signoff/pending``.
+Covered by
+  Nothing yet.
+
+E5: the array's unit rests on one mismatch model
+------------------------------------------------
+
+Failing case
+  The unit is a 1 x 1 um ``cap_mim_m3_1``, the DRC minimum. The kit's
+  continuous models give it about 0.41 % sigma, and the kit's older model of
+  the same device about 2.5 %.
+Severity
+  If the larger figure holds, the array's matching limits the linearity.
+Fix as built
+  None yet. Open, as ``array_unit_mismatch`` in ``signoff/pending``.
+Covered by
+  Nothing yet.
+
+E6: logic outputs in the benches far earlier than the routed logic's
+--------------------------------------------------------------------
+
+Failing case
+  The d_cosim logic of the analog benches moved its outputs 0.1 ns after
+  the clock, while the routed logic moves trk_lo 3.0 ns after its clk pin
+  at the slow corner (final report of the flow).
+Severity
+  The benches could be a few ns optimistic on the sampling instant and the
+  trials at ss_cold.
+Fix as built
+  ``design/spice/sar_ctrl_cosim.sp`` delays every output by 2.89 ns, so
+  that with the 10 ps input bridge and half of the 200 ps output edge each
+  output crosses vdd/2 3.0 ns after clk, at every corner. That is late at
+  tt and ff_hot, which is the safe side.
+Covered by
+  codes, top_plate_in_rails, supply_rejection and model_agreement in CI at
+  every corner: every code exact, the top plate 279.8, 190.7 and
+  318.1 mV from the rails, supply_rejection 0, 0 and 1 LSB and
+  model_agreement 0 LSB at tt, ss_cold and ff_hot, in the clean-clone CI
+  run of commit d1a4e4a. The delay is typed into the deck from the flow's
+  final report of 2026-12-25 (trk_lo, 3.00 ns at the slow corner), so a
+  change of the logic or of the flow needs it read again.
+
+E7: the model samples later than the transistors
+------------------------------------------------
+
+Failing case
+  A sine run on the transistor converter at tt (32 samples of a 0.9
+  full-scale sine near 200 kHz) fitted a sine to the codes with 0.27 LSB rms
+  of residual, no more than quantization, and an effective sampling instant
+  about 20 ns ahead of az's falling edge, the reset loop's lag that az
+  stores. The model puts it about 1.5 ns ahead.
+Severity
+  The model's response to fast inputs differs from the transistors' by
+  about 18 ns of sampling time.
+Fix as built
+  None yet. Open, as ``model_sampling_instant`` in ``signoff/pending``.
+Covered by
+  Nothing yet.

@@ -16,10 +16,13 @@ L = 150 um) onto 12 pF, a 1.6 us time constant, which kept the history of
 several conversions. ``design/spice/vcmhold.sp`` now uses L = 10 um, about
 9.1 kohm, so vcml recovers within a bit cycle. The codes bench of CI prints
 ``vcml_excursion_mv``, vcml's largest move from its rest level over the
-whole run. Most of it is the kick of each equalize pulse, which the smaller
-resistor does not reduce. ``signoff sim signoff/surcap.toml codes --corner
-ss_cold`` with the new resistor read 42.9 mV, with every code exact and
-190.7 mV of top-plate headroom.
+whole run. The smaller resistor did not make that figure smaller: the
+clean-clone CI run of commit d1a4e4a read 49.3, 42.9 and 53.0 mV at tt,
+ss_cold and ff_hot, and the same codes run at tt on a copy of that tree
+with the 137 kohm resistor read 34.1 mV. Both gave every code exactly.
+Why the largest single move grew has not been looked into. The codes
+depend on the shift of the trip point, which the history run below
+measures.
 
 History run
 -----------

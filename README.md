@@ -45,7 +45,7 @@ The datasheet, `doc/datasheet.rst`, is the user's guide to the converter,
 with every figure over the corners. The table below is
 `build/signoff/surcap/spec/table.md` of the run of
 `signoff run signoff/surcap.toml` that `.ci/run` made on a clean clone of
-commit 7dc39e2 on 2026-12-25 (empty HOME; exit 0, SIGNOFF PASS for surcap and SIGNOFF
+commit d1a4e4a on 2026-12-25 (empty HOME; exit 0, SIGNOFF PASS for surcap and SIGNOFF
 OPEN for comp_core).
 The comparator core is drawn (`design/layout/comp_core.tcl`) and every
 bench that holds it simulates its extraction (capacitance only); the
@@ -64,25 +64,25 @@ ff_hot, and the design's open items stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
+| VDD plus VREF power at 500 kS/s, transistors | at most 360 | 112.99 | uW | tt | 112.99 | 112.99 | met on the schematic |
+| A 30 mV peak, 1 MHz sine on VDD moves no code from its quiet value | at most 2 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
+| Model codes against transistor codes on the eight DC inputs | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Whole converter on transistors at typical, eight DC inputs from 5% to 95% of full scale | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Whole converter on transistors with the extracted comparator, eight DC inputs from 5% to 95% of full scale, no trim | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Least distance of the array top plate from either rail over every conversion of the codes run | at least 0 | 190.55 | mV | ss_cold | 190.55 | 316.96 | met on the schematic |
-| Comparator offset after auto-zero, no trim, extracted, loaded by the top-plate capacitance: \|mean\| + 3 sigma | at least -1, at most 1 | -0.85827 | mV | ff_hot, 3sigma of 20 samples | -0.85827 | 0.15279 | met on the schematic |
-| A 0.5 mV residue that follows a full-scale opposite decision resolves, extracted, both signs, each mismatch sample | at most 60 | 21.8 | ns | ss_cold sample 5 | 11.993 | 21.8 | met on the schematic |
-| Preamplifier phase margin in its unity-gain reset loop, loaded by the top plate | at least 60 | 90.597 | deg | ff_hot | 90.597 | 91.251 | met on the schematic |
-| Comparator input-referred noise, an estimate from .noise | at most 0.2 | 0.24286 | mV | ff_hot | 0.1765 | 0.24286 | missed on the schematic (stretch) |
-| A 30 mV peak, 1 MHz sine on VDD moves no code from its quiet value | at most 2 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
-| VDD plus VREF power at 500 kS/s, transistors | at most 360 | 112.99 | uW | tt | 112.99 | 112.99 | met on the schematic |
+| Least distance of the array top plate from either rail over every conversion of the codes run | at least 0 | 190.71 | mV | ss_cold | 190.71 | 318.06 | met on the schematic |
 | SNDR from the model, 0.9 full-scale sine, 4096 coherent samples | at least 56 | 58.216 | dB | ff_hot sample 1 | 58.216 | 59.407 | met on the schematic |
 | SNDR from the model, stretch | at least 59 | 58.216 | dB | ff_hot sample 1 | 58.216 | 59.407 | missed on the schematic (stretch) |
-| Model codes against transistor codes on the eight DC inputs | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| SAR control self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| SAR control reset test in Icarus: outputs with an unknown value after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| A 0.5 mV residue that follows a full-scale opposite decision resolves, extracted, both signs, each mismatch sample | at most 60 | 21.137 | ns | ss_cold sample 5 | 11.951 | 21.137 | met on the schematic |
+| Comparator offset after auto-zero, no trim, extracted, loaded by the top-plate capacitance: \|mean\| + 3 sigma | at least -1, at most 1 | -0.84274 | mV | ff_hot, 3sigma of 20 samples | -0.84274 | 0.15146 | met on the schematic |
 | SAR control, worst setup slack over the slow and fast corners | at least 0 | 2.7494 | ns | tt | 2.7494 | 2.7494 | met |
 | SAR control, worst hold slack over the slow and fast corners | at least 0 | 0.1649 | ns | tt | 0.1649 | 0.1649 | met |
 | SAR control, routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Preamplifier phase margin in its unity-gain reset loop, loaded by the top plate | at least 60 | 90.589 | deg | ff_hot | 90.589 | 91.244 | met on the schematic |
+| Comparator input-referred noise, an estimate from .noise | at most 0.2 | 0.24292 | mV | ff_hot | 0.17652 | 0.24292 | missed on the schematic (stretch) |
+| SAR control self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| SAR control reset test in Icarus: outputs with an unknown value after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-The offset row's margin fell from 0.34 mV to 0.86 mV at ff_hot when the
+The offset row keeps 0.16 mV of margin at ff_hot (worst 0.84 mV) since the
 auto-zero switch grew to 6 um to stop its leak at 1.62 V and 85 C
 (`doc/failures/az_leak_low_supply.rst`); it is listed in `signoff/pending`
 as `az_switch_charge`.
@@ -90,7 +90,7 @@ as `az_switch_charge`.
 The drawn core's own configuration, `signoff run signoff/comp_core.toml`,
 in the same CI run: DRC clean in KLayout's and Magic's decks, LVS matched,
 1142.7 um2 (187.2 fF of extracted wiring, `doc/comp_core_layout.rst`),
-decision time 11.43 to 21.01 ns
+decision time 11.46 to 21.17 ns
 over 5 mismatch samples at each corner, and the planted layout fault caught
 by LVS. It ends SIGNOFF OPEN only because the decision fixture's other
 cells are not drawn (`signoff/pending`).
@@ -100,7 +100,9 @@ The model and its agreement with the transistors are described in
 
 Records of runs outside CI, each with its run: `doc/crossings.rst` (eight
 crossings of the ranges), `doc/codes_mismatch.rst`, `doc/transitions.rst`,
-`doc/noise_estimate.rst`, `doc/ron_sweep.rst` and `doc/comp_core_layout.rst`.
+`doc/noise_estimate.rst`, `doc/ron_sweep.rst`, `doc/comp_core_layout.rst`,
+`doc/powerup.rst` (a cold start at three corners) and
+`doc/vcml_history.rst` (the offset after full-scale conversions).
 
 ## Using it
 
@@ -123,15 +125,14 @@ configurations (`signoff/comp_core.toml`, the drawn core, then
 
     make check
 
-This is the test command that CI runs (`.ci/run`). Its last clean-clone
-run (commit 142727a, empty HOME, FLOW_HOME unset) ended with exit 0 after
-60.1 minutes of wall time and 321 minutes of CPU time on 8 cores, and wrote
-the same values.csv as the run of 7dc39e2 that the tables quote, which took
-68.6 minutes with a two-minute model run beside it. CI so takes about twice
-the 30 minutes that it aims at. The build and the comparator core's configuration took about 20
-minutes (its decision bench 10.4), the converter's benches 43 minutes, of which the power bench (about 30 minutes, the last to
-finish) and the three codes runs of the agreement bench are the longest,
-and its four planted faults 15 minutes.
+This is the test command that CI runs (`.ci/run`). The converter's
+configuration runs on all 8 cores, and the drawn core's starts on 6 of them
+when the converter's rows are done and only its planted faults, two
+simulations at a time, are left. The last clean-clone run (commit d1a4e4a,
+empty HOME, FLOW_HOME unset, nothing else running) ended with exit 0 after
+35.1 minutes of wall time and 252 minutes of CPU time. That is the best
+wall time reached, above the 30 minutes that CI aims at, and
+[CI time](#ci-time) says where it goes.
 
 `make layout` draws the comparator core in Magic and checks its DRC
 (`doc/comp_core_layout.rst`); `make all` does it too. These targets run long
@@ -142,11 +143,99 @@ sweeps that are not part of CI, each recorded in `doc/`:
 | `make ron-sweep` | switch on-resistance sweep at ss_cold | `doc/ron_sweep.rst` |
 | `make crossings` | loopgain, offset, decision and codes at eight crossings of the ranges, on 8 cores | `doc/crossings.rst` |
 | `make codes-mismatch` | codes with 5 fixed-seed mismatch samples at ss_cold | `doc/codes_mismatch.rst` |
+| `make powerup` | the whole converter from a cold start at tt, ss_cold and ff_hot, eight conversions of one mid-code input | `doc/powerup.rst` |
+| `make offset-history` | the offset bench after four full-scale conversions, beside the plain offset bench, at tt and ff_hot | `doc/vcml_history.rst` |
 | `make transitions` | the transitions at the major carries, bisected on the whole converter at tt | `doc/transitions.rst` |
 | `make model-ramp` | the model bench at ss_cold, then a slow ramp of 21,000 conversions in the model, DNL and INL | `doc/model_linearity.png`, `doc/datasheet.rst` |
 
 `make flow` runs `sar_ctrl` through the stock OpenROAD flow and prints its
 slack and routing figures, as the `flow` bench of CI does.
+
+## CI time
+
+The runs of the clean-clone CI run of commit d1a4e4a. Each run is one
+ngspice thread, so its time, from the first to the last file of its
+folder, is also its CPU time; 8 to 10 simulations shared the 8 cores.
+
+| Configuration and bench | Runs | CPU minutes | Longest run (minutes) |
+|---|---|---|---|
+| surcap psrr | 3 | 50.2 | 17.6 |
+| surcap agreement (block runs and a codes run) | 3 | 34.0 | 11.7 |
+| surcap decision | 15 | 31.8 | 2.4 |
+| surcap offset | 60 | 31.1 | 0.8 |
+| surcap codes | 3 | 28.6 | 10.2 |
+| surcap power | 1 | 19.6 | 19.6 |
+| surcap model | 6 | 4.8 | 0.9 |
+| surcap flow, noise, loopgain, sar_bench, reset_test | 9 | 1.6 | 1.2 |
+| surcap faults: equalize_phase (decision) | 15 | 13.9 | 1.2 |
+| surcap faults: cdac_bit_order (model), small_az_switch, early_strobe | 10 | 7.9 | 1.4 |
+| comp_core decision | 15 | 44.7 | 3.5 |
+| All | | 268 | |
+
+The build and the Python tests took under a minute, the converter's rows
+26.1 minutes on 8 cores for 202 CPU minutes, and its planted faults 7.4
+minutes, in which signoff runs two simulations at a time while the drawn
+core's decision runs took the other 6 cores for 8.9 minutes. The rows alone
+need 25 minutes of 8 cores, and the power run (19.6 minutes at
+reltol = 1e-4) and the psrr runs (about 17 minutes each) are longer than
+the 15 minutes that a single run should take.
+
+### Speed-ups
+
+These change how the benches search, not what they simulate:
+
+- The offset and decision benches set each run's input, strobe and
+  trial levels with `alter` on vector values. The `alterparam` and `reset`
+  that they replace parsed the netlist again for every run, which took
+  about a third of a mismatch sample's run.
+- Both benches search the trip point on the grid of the 11-step bisection
+  of +-10 mV, and after the middle point they try the grid point 0.625 mV
+  away on the trip's side. When the trip lies inside, that run stands for
+  four bisection steps: 8 runs instead of 11.
+- The decision bench ends each strobe run 1 ns after its reading, keeps the
+  SR latch crossing of the run that moves the bisection's upper end, so
+  that the earliest right strobe needs no run of its own, and stops once a
+  case never resolves, since that case sets the figure (the planted
+  equalize_phase fault's runs took 0.9 minutes each in the CI run above,
+  and 3.3 in a run of the landed tree that had other simulations beside
+  it).
+- The offset bench's repeat run ends at 251 ns.
+- `make check` runs both configurations, as described under
+  [Using it](#using-it), and the locked limits now list the longest rows
+  first, so that the power and psrr runs start at once.
+
+Two runs of the same circuit compare them: the landed tree (commit
+9283a53 with the reordered limits) without the speed-ups, and commit
+bb15865 with all but the early stop, both with `signoff run` at every
+corner and sample. Of the converter's 55 figures in values.csv, 44 are the
+same. Of the 30 decision times of both configurations, 25 agree within
+1.3 ps and five differ by 0.10 to 0.72 ns with the same earliest strobe:
+the figure is read at the latch's earliest right strobe, where its crossing
+time is sensitive to the strobe's own time, which the old bench rounded to
+six digits when it passed it through `alterparam`. Every difference is less
+than the strobe bisection's 0.47 ns step. Of the 60 offset samples, one
+(ss_cold, sample 1) moved by one bisection step, 9.8 uV, because the old
+bench passed the input rounded to six digits as well, and ss_cold's mean
+plus and minus three sigma moved from -0.1948 and 0.1528 mV to -0.1917 and
+0.1507 mV. Those two runs had other simulations beside them, so their
+times are not compared here.
+
+### Tried and not kept
+
+- The power bench at reltol = 1e-3 converted code 512 twice on time at tt,
+  with no flop in a wrong state, but read 118.03 uW against 112.99 uW at
+  1e-4. Breakpoints every 0.1 ns over the first 2 ns of every clock edge
+  gave 117.25 uW, and a start-up at 1e-3 with the measured window at 1e-4
+  gave 117.21 uW, so the window's power depends on how the start-up was
+  solved, and the bench keeps 1e-4 throughout. These runs were plain
+  ngspice runs of the bench's deck at tt, outside CI.
+- On the first 4.7 us of the codes deck at tt, `itl4 = 40` left the 17,650
+  time points unchanged, and `method = gear` took 22,509. About 30 % of the
+  time points are rejected, and the steps stay near 0.1 ns for several ns
+  after every clock edge, while the array and the drivers settle.
+- A search of the offset bench that starts from where the preamplifier's
+  output crosses zero landed 3.5 grid steps from the trip at tt and saved
+  no run.
 
 ## Files
 
@@ -161,5 +250,5 @@ slack and routing figures, as the `flow` bench of CI does.
 | `synth/` | Yosys script and the converter from its netlist to kit-cell SPICE |
 | `benches/` | ngspice decks of every row, and the model and agreement benches (`model.py`, `agreement.py`, with the block runs in `blockruns.py`) |
 | `surcap_meas/` | code extraction, spectrum and SNDR, the model runner and DNL/INL, with tests in `tests/` |
-| `signoff/` | the sign-off configurations (surcap, comp_core, and crossings, transitions and ron_sweep for the make targets), the locked limits and the open items |
+| `signoff/` | the sign-off configurations (surcap, comp_core, and crossings, transitions, ron_sweep, powerup and offset_history for the make targets), the locked limits and the open items |
 | `doc/` | the datasheet (`datasheet.rst`), design review, layout, noise estimate, sweeps, the plot scripts and a note on each design failure in `doc/failures/` |
