@@ -120,8 +120,8 @@ To convert the eight codes inputs at typical and print their codes:
     make codes
 
 To build everything, run the Python tests and the whole sign-off of both
-configurations (`signoff/comp_core.toml`, the drawn core, then
-`signoff/surcap.toml`, the converter), and print the open items:
+configurations (`signoff/surcap.toml`, the converter, and
+`signoff/comp_core.toml`, the drawn core), and print the open items:
 
     make check
 
