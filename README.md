@@ -130,8 +130,10 @@ configuration runs on all 8 cores, and the drawn core's starts on 6 of them
 when the converter's rows are done and only its planted faults, two
 simulations at a time, are left. The last clean-clone run (commit d1a4e4a,
 empty HOME, FLOW_HOME unset, nothing else running) ended with exit 0 after
-35.1 minutes of wall time and 252 minutes of CPU time. That is the best
-wall time reached, above the 30 minutes that CI aims at, and
+35.1 minutes of wall time and 252 minutes of CPU time. A second one, of
+commit b759610, which changes only documents, ended with exit 0 after 34.7
+minutes and wrote the same values.csv files. That is the best wall time
+reached, above the 30 minutes that CI aims at, and
 [CI time](#ci-time) says where it goes.
 
 `make layout` draws the comparator core in Magic and checks its DRC
