@@ -11,11 +11,14 @@ surcap decision: 0.5 mV residue after a full-scale opposite decision, both signs
 * fall (312.5 ns) the array takes its first trial level, which the latch
 * decides at c6 rise (375 ns). At c6 fall (437.5 ns) the array steps to the
 * MSB trial, the residue edge. The second strobe comes sdel after that edge.
-* Controls switch 0.5 ns after their clock edge, as the logic's outputs do.
+* Controls switch 0.5 ns after their clock edge. The routed logic takes up
+* to 3.0 ns at the slow corner (doc/flow.rst), which these fixtures leave out.
 *   dvin        input above vref/2
 *   hi0, lo0    first trial: MSB half and lower half on vref (1) or vss (0)
 *   hi1, lo1    second trial, from the residue edge
 *   sdel        strobe delay after the residue edge
+* The parameters give the sources' starting waveforms. The control section
+* writes every run's input, trials and strobe over them with alter.
 .param dvin=0 hi0=1 lo0=0 hi1=1 lo1=0 sdel=62.5n
 
 vsup vdd_src 0 {vdd}
