@@ -6,7 +6,7 @@
 .subckt comp_fixture vdd vss vin vref vcm ibias clk az track dac_hi dac_lo strobe comp top
 
 xbias vdd vss ibias vbn vbp vcasp vcasn bias
-xvcm vdd vss vcm azb azd vcmp vcml vcmhold
+xvcm vdd vss vcm vdd azb azd vcmp vcml vcmhold
 
 * Converter's comparator clocks, strobe from the bench through the same gates
 xctl vdd vss clk az vss lclk_idle azb azd eqb ctlgen
@@ -57,9 +57,16 @@ xslo_6 vdd vss vin vref blo gate_n gate_p refb_lo6 zero_lo6 bpsw
 xslo_7 vdd vss vin vref blo gate_n gate_p refb_lo7 zero_lo7 bpsw
 
 * Decoupling as in the converter
-xdvdd0 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
-xdvdd1 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
-xdvdd2 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
+* Each vdd decap sits behind about 14.5 ohm of poly, about 5 ohm in all, the
+* characteristic impedance of the 1 nH supply lead and the 40 pF. Undamped,
+* the lead rang for about 10 ns after every clock edge
+* (doc/failures/supply_ringing.rst).
+xrdvdd0 vdd vdd_dec0 sky130_fd_pr__res_generic_po W=10 L=3
+xdvdd0 vss vdd_dec0 vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
+xrdvdd1 vdd vdd_dec1 sky130_fd_pr__res_generic_po W=10 L=3
+xdvdd1 vss vdd_dec1 vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
+xrdvdd2 vdd vdd_dec2 sky130_fd_pr__res_generic_po W=10 L=3
+xdvdd2 vss vdd_dec2 vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
 xdvref0 vss vref vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
 xdvref1 vss vref vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
 xdvref2 vss vref vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9

@@ -14,7 +14,7 @@ vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
 vcm_src vcm_src 0 {vcm}
 rcm vcm_src vcm 10k
-xvcm vdd 0 vcm azb azd vcmp vcml vcmhold
+xvcm vdd 0 vcm vdd azb azd vcmp vcml vcmhold
 iib 0 ibias 10u
 rib ibias 0 10meg
 cib ibias 0 1p

@@ -15,7 +15,7 @@ vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
 vcm_src vcm_src 0 {vcm}
 rcm vcm_src vcm 10k
-xvcm vdd 0 vcm azb azd vcmp vcml vcmhold
+xvcm vdd 0 vcm vdd azb azd vcmp vcml vcmhold
 iib 0 ibias 10u
 rib ibias 0 10meg
 cib ibias 0 1p
@@ -78,7 +78,7 @@ vsup_o vdd_o_src 0 {vdd}
 rsup_o vdd_o_src vdd_o 1
 vcm_src_o vcm_src_o 0 {vcm}
 rcm_o vcm_src_o vcm_o 10k
-xvcm_o vdd_o 0 vcm_o azb_o azd_o vcmp_o vcml_o vcmhold
+xvcm_o vdd_o 0 vcm_o vdd_o azb_o azd_o vcmp_o vcml_o vcmhold
 iib_o 0 ibias_o 10u
 rib_o ibias_o 0 10meg
 cib_o ibias_o 0 1p

@@ -77,12 +77,11 @@ release is c1 of the first conversion and az opens at the seventh. The
 first done pulse carries that conversion's code.
 
 After a cold start with the reset released 1 us after the supplies are up,
-the first code is right at tt and ff_hot, 3.1 us after the supplies. At
-ss_cold the first code read 343 for an input in the middle of code 341,
-because the held reference vcmp is still charging through its hold switch at
-the first sampling instant, and every code from the second conversion on is
-right, 5.1 us after the supplies (``make powerup``, ``doc/powerup.rst``).
-Discard the first code after a cold start, or release rst_n later.
+the first code is right at tt, ss_cold and ff_hot, 3.13 us after the
+supplies (``make powerup``, ``doc/powerup.rst``). Keep rst_n low until
+vdd, vref and vcm have been up for 1 us. While rst_n is low a wake switch
+ties the preamplifier's reference to the vcm pin past its slow on-chip
+filter, which would otherwise take about 2 us a time constant to settle.
 
 While rst_n is low the converter tracks: az is closed, every
 bottom plate is on vin, the latch is idle and done is low. Asserting rst_n
@@ -108,8 +107,11 @@ vref
   as in every bench. The on-chip decoupling supplies each step's charge.
 vcm
   0.9 V from a source of up to 10 kohm. Two on-chip RC filters take their
-  own copies, and one of them is held on a capacitor while the comparator
-  decides, so vcm may carry slow disturbances.
+  own copies. The preamplifier's copy has a time constant of about 2 us
+  and is held on a capacitor while the comparator decides, so vcm may carry
+  slow disturbances. After four full-scale conversions the comparator's
+  trip point moves by at most 29 uV (``make offset-history``,
+  ``doc/vcml_history.rst``).
 ibias
   10 uA into the pin, from a current source. The bias block mirrors it into
   the preamplifier and cascode voltages. It has no self-biased loop, so it
@@ -209,10 +211,5 @@ reason. Those that bear on a user are the following.
   3.0 ns after the clock at every corner, the routed logic's slowest output
   at the slow corner (``doc/flow.rst``). The power bench runs the Yosys
   netlist as kit cells, without the flow's clock tree and port buffers.
-- After four full-scale conversions the comparator's trip point moves by up
-  to 117 uV at tt and 68 uV at ff_hot (``doc/vcml_history.rst``), about
-  0.1 LSB, which no CI row holds.
-- At ss_cold the first code after a cold start can be wrong (see
-  `Conversion timing`_).
 - The transistor-level transitions were bisected on an earlier tree, and
   DNL and INL over every code come from the model only.

@@ -3,7 +3,8 @@ Power-up
 
 While rst_n is low the converter tracks: az is closed, so the preamplifier
 holds the array's top plate at its auto-zero level, the vcmp hold switch is
-closed, and every bottom plate is on vin. The first code after a cold start
+closed, a wake switch ties vcmp to the vcm pin past its slow filter, and
+every bottom plate is on vin. The first code after a cold start
 is right only if vcm's two filters, the held reference vcmp, the bias and
 vref have settled by the first sampling instant, which is az's opening at
 the seventh clock rise after the release. The power-up testbench checks
@@ -86,78 +87,50 @@ power-up on kit transistors is not simulated.
 Results
 -------
 
-The run recorded here is ``make powerup`` of 2026-12-25, on the tree of
-commit bb15865 with the vcml filter resistor at L = 10 (about 9 kohm) in
-``design/spice/vcmhold.sp`` and the logic's output delay of 2.89 ns in
-``design/spice/sar_ctrl_cosim.sp``. comp_core was extracted from its layout
-(capacitance only), and the other leaf cells were simulated from their
-schematics. There were no mismatch samples.
+The run recorded here is ``make powerup`` of 2026-12-26 on the tree that
+added the wake switch, the vcmp filter of about 730 kohm and the damped
+vdd decoupling (``doc/vcml_history.rst``, ``doc/failures/supply_ringing.rst``).
+comp_core was extracted from its layout (capacitance only), and the other
+leaf cells were simulated from their schematics. There were no mismatch
+samples.
 
-Every conversion's code:
-
-=======  ===  ===  ===  ===  ===  ===  ===  ===
-Corner   1    2    3    4    5    6    7    8
-=======  ===  ===  ===  ===  ===  ===  ===  ===
-tt       341  341  341  341  341  341  341  341
-ss_cold  343  341  341  341  341  341  341  341
-ff_hot   341  341  341  341  341  341  341  341
-=======  ===  ===  ===  ===  ===  ===  ===  ===
-
-=======  ==========  =====================  ==============
-Corner   first_code  conversions_to_settle  wake_up_us
-=======  ==========  =====================  ==============
-tt       341         0                      3.129
-ss_cold  343         1                      5.129
-ff_hot   341         0                      3.129
-=======  ==========  =====================  ==============
-
-At tt and ff_hot the first code is right, and the converter delivers it
-3.129 us after the supplies are up, of which 1 us is the wait before the
-release. At ss_cold the first code is 2 LSB high, every later code is
-right, and the wake-up time is one conversion longer, 5.129 us.
+Every conversion's code was 341 at every corner, so ``first_code`` is 341,
+``conversions_to_settle`` is 0 and ``wake_up_us`` is 3.129 at tt, ss_cold
+and ff_hot. The converter delivers its first right code 3.129 us after the
+supplies are up, of which 1 us is the wait before the release.
 
 The levels at the first and the eighth sampling instants, in mV:
 
 =======  ======  ======  ======  ======  ======  ======  ======  ======
 Corner   vcml 1  vcml 8  vcmp 1  vcmp 8  top 1   top 8   vbn 1   vbn 8
 =======  ======  ======  ======  ======  ======  ======  ======  ======
-tt       899.79  900.04  899.84  900.03  899.80  899.99  615.11  615.11
-ss_cold  895.85  900.04  889.41  900.02  888.03  899.98  673.28  673.17
-ff_hot   899.89  900.03  899.92  900.03  899.84  899.94  565.73  565.73
+tt       899.89  900.04  899.07  900.47  898.91  900.32  615.11  615.11
+ss_cold  899.82  900.04  898.34  899.98  898.20  899.86  673.17  673.17
+ff_hot   899.93  900.04  899.50  901.16  899.31  900.98  565.73  565.73
 =======  ======  ======  ======  ======  ======  ======  ======  ======
 
-vref reads 1000 mV at every sampling instant at every corner. From the
-third sampling instant on, vcml, vcmp and the top plate stay within 0.05 mV
-of their levels at the eighth at every corner.
+vref reads 1000 mV at every sampling instant at every corner. vcmp is
+within 1.7 mV of vcm at the first sampling instant and then moves by less
+than 0.6 mV a conversion, towards a level that the hold switch's residual
+charge sets (1.16 mV above vcm at the eighth instant at ff_hot, still
+rising by 0.07 mV a conversion). That move is slow against the
+reset loop, and the top plate follows vcmp at every instant within
+0.13 to 0.19 mV, which is the comparator's stored offset.
 
 The first code at ss_cold
 -------------------------
 
-vcmp is the node that settles slowly. It charges its 2.7 pF hold capacitor
-from 0 V through the vcmp filter and the hold switch, the azsw cell's PMOS
-(W = 6 um, L = 1 um) with its n-well on vdd. At ss_cold the switch works in
-saturation well after the supplies are up, so it passes a limited current
-and vcmp rises at a slowing rate (0.97 V/us at 1.2 us, 0.45 V/us at 1.8 us
-and 0.24 V/us at 2.4 us). At 1.6 us the switch still drops 350 mV, against
-3 mV at tt and 1 mV at ff_hot. Its current, about 1.2 uA at 1.8 us, flows
-through the vcm pin's 10 kohm source, so the pin also lags (888.3 mV at
-1.8 us and 897.4 mV at the first sampling instant). These figures are read
-from ``powerup.dat`` of the run above.
-
-At the first sampling instant vcmp is 10.6 mV below its final level and
-still rising. The preamplifier's auto-zero loop follows it, and the top
-plate trails vcmp by 1.38 mV, against 0.02 to 0.04 mV from the third
-sampling instant on at that corner. That trail alone is 1.4 LSB, in the
-direction of the error. vcml, from which the preamplifier starts each bit,
-is 4.2 mV low at that instant and rises by 6.05 mV during the first
-conversion. The run does not separate its share of the remainder. The bias and vref had settled
-(vbn is 0.11 mV from its final level). From the second sampling instant on,
-vcmp is within 0.25 mV of its level and the codes are right.
-
-The first code after a cold start at ss_cold is therefore not right when
-rst_n is released 1 us after the supplies. The run does not show how much
-later a release must come for a right first code there, so you should
-discard the first code after a cold start.
+Before the wake switch, vcmp charged its 2.7 pF hold capacitor from 0 V
+through the vcmp filter and the hold switch, whose PMOS works in
+saturation at ss_cold well after the supplies are up. In the run of
+2026-12-25 (commit bb15865, no wake switch) vcmp was still 10.6 mV below
+its final level at the first sampling instant, the top plate trailed it by
+1.38 mV, and the first code read 343 for the middle of code 341. The wake
+switch (a pfet_01v8_lvt of W = 2 um, L = 0.35 um, gate on rst_n) closes
+that path while rst_n is low, so vcmp settles during reset. With the
+slower filter that the code history needed, vcmp could no longer charge
+through the filter within any reasonable reset time, so the switch is
+also what lets the slow filter start up.
 
 What this does not show
 -----------------------
@@ -167,8 +140,9 @@ The following were not run:
 * mismatch samples, and the corners of ``signoff/crossings.toml``
 * other inputs than the middle of code 341, in particular inputs near 0 V
   and vref
-* other ramp times, other delays from the supplies to the release, and
-  supplies that ramp in a different order
+* other ramp times, other delays from the supplies to the release (the
+  wake switch needs rst_n low while vcm settles, which this run gives 1 us),
+  and supplies that ramp in a different order
 * a clock that starts or ramps with vdd
 * the logic on kit transistors during the ramp, because the d_cosim logic
   does not follow vdd

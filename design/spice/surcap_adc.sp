@@ -15,7 +15,7 @@ xctrl clk_i rst_n comp az trk_lo trk_msb
 xbias vdd vss ibias vbn vbp vcasp vcasn bias
 
 * Common-mode filters and held reference
-xvcm vdd vss vcm azb azd vcmp vcml vcmhold
+xvcm vdd vss vcm rst_n azb azd vcmp vcml vcmhold
 
 * Comparator
 xctl vdd vss clk_i az stb_en lclk azb azd eqb ctlgen
@@ -88,9 +88,16 @@ xs0_0 vdd vss vin vref b0 lo_n lo_p refb0_0 zero0_0 bpsw
 xsd_0 vdd vss vin vref bd lo_n lo_p refbd_0 zerod_0 bpsw
 
 * Decoupling
-xdvdd0 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
-xdvdd1 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
-xdvdd2 vss vdd vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
+* Each vdd decap sits behind about 14.5 ohm of poly, about 5 ohm in all, the
+* characteristic impedance of the 1 nH supply lead and the 40 pF. Undamped,
+* the lead rang for about 10 ns after every clock edge
+* (doc/failures/supply_ringing.rst).
+xrdvdd0 vdd vdd_dec0 sky130_fd_pr__res_generic_po W=10 L=3
+xdvdd0 vss vdd_dec0 vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
+xrdvdd1 vdd vdd_dec1 sky130_fd_pr__res_generic_po W=10 L=3
+xdvdd1 vss vdd_dec1 vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
+xrdvdd2 vdd vdd_dec2 sky130_fd_pr__res_generic_po W=10 L=3
+xdvdd2 vss vdd_dec2 vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
 xdvref0 vss vref vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
 xdvref1 vss vref vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
 xdvref2 vss vref vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
