@@ -79,11 +79,11 @@ ff_lv_hot was mended, but the switch's on-resistance left the top plate
 short of settled after large input steps at ss_hv_cold (28 LSB low at the
 95 % input, after the 5 % one) and at sf_lv_cold (6 LSB).
 
-Present tree: W = 6 um, L = 1 um
---------------------------------
+Third run: W = 6 um, L = 1 um
+-----------------------------
 
-The present tree, run on 2026-12-25 with ``make crossings`` while CI ran
-beside it (``build/crossings``):
+The tree of 2026-12-25 with the 18 kohm vcmp filter and undamped vdd
+decoupling, run with ``make crossings`` while CI ran beside it:
 
 ==========  ======  =======  =========  ========  =========  ===========  ==========
 Crossing    PM deg  Gain dB  Offset mV  t_dec ns  Codes LSB  Headroom mV  vin dip mV
@@ -110,17 +110,42 @@ a mean of -0.48 mV and a sigma of 0.125 mV at ff_hot (|mean| + 3 sigma
 0.86 mV), so with a similar sigma this crossing would stand near 0.9 mV of
 the 1 mV limit.
 
+Present tree: slow vcmp filter, damped decoupling
+-------------------------------------------------
+
+Commit 60b8f83, with the vcmp filter at about 730 kohm, the wake switch,
+the hold switch's second dummy (``doc/vcml_history.rst``) and the damped
+vdd decoupling (``doc/failures/supply_ringing.rst``), run on 2026-12-26
+with ``make crossings`` and nothing else beside it (``build/crossings``).
+The last column is the codes run's ``vcml_excursion_mv``.
+
+==========  ======  =======  =========  ========  =========  ===========  ==========  ========
+Crossing    PM deg  Gain dB  Offset mV  t_dec ns  Codes LSB  Headroom mV  vin dip mV  vcml mV
+==========  ======  =======  =========  ========  =========  ===========  ==========  ========
+ss_hv_cold  87.9    61.2     -0.034     13.67     0          156.5        69.4        26.5
+ss_lv_hot   91.6    53.4     0.015      19.54     0          198.9        42.5        29.0
+ff_lv_hot   90.7    50.6     -0.151     14.44     0          213.9        47.8        20.2
+ff_hv_cold  90.9    61.1     -0.083     10.65     0          272.1        74.2        17.1
+ss_rc_low   87.8    58.7     -0.054     12.91     0          195.6        42.3        19.7
+ff_rc_high  92.1    60.2     -0.024     17.70     0          274.8        65.7        27.8
+sf_lv_cold  85.4    58.9     -0.054     13.04     0          182.1        52.6        23.7
+fs_lv_cold  92.1    57.5     -0.044     16.94     0          198.8        39.5        25.7
+==========  ======  =======  =========  ========  =========  ===========  ==========  ========
+
+Every crossing converts the eight inputs exactly. The nominal trip point
+at ff_lv_hot is -0.15 mV instead of -0.53 mV: behind the slow filter the
+hold switch's charge on vcmp cancels more of the auto-zero switch's charge
+on the top plate, and the codes that read one high there are now right.
+No mismatch run has been made at any crossing, so the offset row's margin
+there rests on the nominal figure and on the row's sigma at the three
+corners (0.05 to 0.11 mV in the CI run of commit 60b8f83).
+
 Open
 ----
 
-These stand in ``signoff/pending``:
-
-- ``crossing_ff_lv_hot``: nominal offset -0.53 mV and codes 1 LSB high,
-  from the auto-zero switch's residual charge at 1.62 V, 85 C; no mismatch
-  run has been made there, so the offset row's margin at this crossing is
-  not known.
-- ``top_plate_margin``: the top plate comes within 155.6 mV of vss at
-  ss_hv_cold (c5 fall, vin = 1.0 V: the 1.98 V vss switches pull the lower
-  half down faster than the MSB's vref PMOS, at VSG = 1.0 V, holds the MSB
-  plate) and within 179 to 196 mV of a rail at sf_lv_cold, ss_rc_low and
-  ss_cold, against the 0.2 V design target. No crossing reaches a rail.
+``top_plate_margin`` stands in ``signoff/pending``: the top plate comes
+within 156.5 mV of vss at ss_hv_cold (c5 fall, vin = 1.0 V: the 1.98 V vss
+switches pull the lower half down faster than the MSB's vref PMOS, at
+VSG = 1.0 V, holds the MSB plate) and within 182 to 199 mV of a rail at
+sf_lv_cold, ss_rc_low, fs_lv_cold, ss_lv_hot and ss_cold, against the
+0.2 V design target. No crossing reaches a rail.

@@ -151,7 +151,7 @@ The run
 
 The table was written by ``doc/datasheet_table.py`` (``make datasheet``)
 from the ``values.csv`` files of both configurations in the run of
-``.ci/run`` on a clean clone of commit d1a4e4a on 2026-12-25, with an empty
+``.ci/run`` on a clean clone of commit 60b8f83 on 2026-12-26, with an empty
 HOME. That run ended with exit 0: SIGNOFF PASS for the converter and
 SIGNOFF OPEN for the comparator core, whose decision row is held on the
 schematic until the cells of its fixture are drawn. Later commits change
@@ -198,15 +198,15 @@ reason. Those that bear on a user are the following.
   with estimated wire loads, and the logic is routed by the flow but not
   placed beside the analog cells.
 - The comparator noise estimate misses its 0.2 mV stretch goal at tt and
-  ff_hot, and with it the model's SNDR misses its 59 dB stretch goal at
-  ff_hot. Both are goals beyond the specification's limits.
-- The offset keeps less margin at ff_hot than elsewhere, because the
-  auto-zero switch was widened to stop a leak at 1.62 V and 85 C. Outside
-  the three corners, at ff, 1.62 V and 85 C, the codes read 1 LSB high on
-  six of the eight inputs (``doc/crossings.rst``).
+  ff_hot, and with it the model's SNDR misses its 59 dB stretch goal at tt
+  (first mismatch sample) and ff_hot. Both are goals beyond the
+  specification's limits.
+- The eight crossings of the ranges convert every codes input exactly,
+  with nominal devices only. No mismatch run has been made there
+  (``doc/crossings.rst``).
 - The top plate stays inside the rails but comes closer to them than the
-  0.2 V that the design aims at (190.7 mV at ss_cold in the codes run of
-  the table's CI run).
+  0.2 V that the design aims at (189.8 mV at ss_cold in the codes run of
+  the table's CI run, 156.5 mV at ss, 1.98 V, -40 C).
 - The analog benches run ``sar_ctrl`` as a logic model whose outputs move
   3.0 ns after the clock at every corner, the routed logic's slowest output
   at the slow corner (``doc/flow.rst``). The power bench runs the Yosys

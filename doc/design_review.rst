@@ -386,10 +386,12 @@ Fix as built
   its falling zero.
 Covered by
   supply_rejection in CI at every corner: 0, 0 and 1 LSB at tt, ss_cold and
-  ff_hot in the clean-clone CI run of commit d1a4e4a. At ff_hot the 10 %
-  input read 103 instead of 102 with the positive peak (225 deg) and the
-  falling zero (315 deg) on the sample. The old phases gave 0, 0 and 1 LSB
-  too (``signoff run`` of commit 9283a53).
+  ff_hot in the clean-clone CI run of commit d1a4e4a, where at ff_hot the
+  10 % input read 103 instead of 102 with the positive peak (225 deg) and
+  the falling zero (315 deg) on the sample. The old phases gave 0, 0 and
+  1 LSB too (``signoff run`` of commit 9283a53). With the damped vdd
+  decoupling (``doc/failures/supply_ringing.rst``) the clean-clone CI run
+  of commit 60b8f83 gave 0 LSB at every corner.
 
 E2: code history on the latch reference
 ---------------------------------------
@@ -398,30 +400,32 @@ Failing case
   The equalize pulses empty pout and pref into vcml by amounts that follow
   the decisions, about 0.36 uA averaged over a conversion, and through its
   137 kohm filter vcml moved by up to 54 mV (``doc/failures/vcmp_drift.rst``).
-  The preamp starts every bit from vcml, so the trip point followed the
-  earlier decisions. The offset and decision benches start from the
-  operating point, where no equalize current has flowed, so no row saw it.
+  The offset and decision benches start from the operating point, where no
+  equalize current has flowed, so no row saw what the history does to the
+  trip point.
 Severity
   An error of the code history, estimated at 55 uV at tt and 160 uV at
-  ff_hot from the excursion and the preamp's gain.
+  ff_hot from vcml's excursion and the preamp's gain. With vcml's filter at
+  9.1 kohm, ``make offset-history`` measured shifts of up to 117 uV at tt
+  and 68 uV at ff_hot.
 Fix as built
-  The codes bench prints ``vcml_excursion_mv``. vcml's filter resistor is
-  about 9.1 kohm instead of 137 kohm. ``benches/offset_history.sp``
-  (``make offset-history``, ``doc/vcml_history.rst``) bisects the offset
-  bench's trip point after two full-scale conversions of each sign, in
-  either order. The smaller resistor cut the worst shift at ff_hot from
-  117 to 68 uV and vcml's excursion in that run from 109 to 25 mV, but the
-  shift is 117 uV at tt, where the gain is highest. A run with the nodes
-  saved points at the state that the history leaves on pref, which
-  survives the az phase. The 50 uV aimed at is not
-  met, and ``offset_history`` stands in ``signoff/pending``.
+  ``benches/offset_history.sp`` (``make offset-history``,
+  ``doc/vcml_history.rst``) bisects the offset bench's trip point after two
+  full-scale conversions of each sign, in either order, and the codes bench
+  prints ``vcml_excursion_mv``. A run with the nodes saved found the path:
+  the equalize charge leaves the vcm pin a few mV off at the start of
+  tracking, vcmp followed the pin's recovery through its 18 kohm filter,
+  and az stored the reset loop's lag behind that slope. vcmp's filter is
+  now about 730 kohm (2 us), a wake switch on rst_n lets vcmp settle during
+  reset, and a second dummy on the hold switch's filter side stops its
+  channel charge from draining through the filter every conversion. The
+  largest shift is +29 uV at tt and -20 uV at ff_hot. vcml keeps its
+  9.1 kohm filter.
 Covered by
-  ``make offset-history`` (not in CI), and ``vcml_excursion_mv`` in the
-  codes run of CI: 49.3, 42.9 and 53.0 mV at tt, ss_cold and ff_hot in
-  the clean-clone CI run of commit d1a4e4a, every code exact, against
-  34.1 mV at tt with the 137 kohm resistor on a copy of the tree. The
-  largest single move did not shrink with the resistor
-  (``doc/vcml_history.rst``).
+  ``make offset-history`` at tt and ff_hot (not in CI), and
+  ``vcml_excursion_mv`` in the codes run of CI: 23.6, 29.9 and 17.5 mV at
+  tt, ss_cold and ff_hot, every code exact, in the clean-clone CI run of
+  commit 60b8f83 (49.3, 42.9 and 53.0 mV in that of d1a4e4a).
 
 E3: power-up never simulated
 ----------------------------
@@ -430,18 +434,18 @@ Failing case
   Every bench starts from the operating point with the filters settled,
   while the datasheet promised a right first code.
 Severity
-  A wrong first code after a cold start would be seen by no run.
+  A wrong first code after a cold start would be seen by no run. The first
+  run of the bench read 343 for the middle of code 341 at ss_cold, because
+  vcmp was still charging through its hold switch at the first sampling
+  instant.
 Fix as built
   ``benches/powerup.sp`` (``make powerup``, ``doc/powerup.rst``) ramps
   vdd, vref, vcm and ibias from 0 over 1 us with ``uic``, releases rst_n
-  1 us later and converts the middle of code 341 eight times. At tt and
-  ff_hot every code is right and the converter is awake 3.1 us after the
-  supplies. At ss_cold the first code is 343, because vcmp is still
-  charging through its hold switch at the first sampling instant, and the
-  codes are right from the second conversion, 5.1 us after the supplies.
-  No circuit was changed for it. The datasheet now states the wake-up and
-  tells you to discard the first code, and ``powerup_first_code`` stands
-  in ``signoff/pending``.
+  1 us later and converts the middle of code 341 eight times. The wake
+  switch of E2 ties vcmp to the vcm pin while rst_n is low. Every code is
+  then right at tt, ss_cold and ff_hot, and the converter delivers its
+  first code 3.13 us after the supplies. The datasheet states the wake-up
+  and the 1 us that rst_n must stay low after the supplies.
 Covered by
   ``make powerup`` at tt, ss_cold and ff_hot (not in CI).
 
@@ -491,10 +495,10 @@ Fix as built
   tt and ff_hot, which is the safe side.
 Covered by
   codes, top_plate_in_rails, supply_rejection and model_agreement in CI at
-  every corner: every code exact, the top plate 279.8, 190.7 and
-  318.1 mV from the rails, supply_rejection 0, 0 and 1 LSB and
-  model_agreement 0 LSB at tt, ss_cold and ff_hot, in the clean-clone CI
-  run of commit d1a4e4a. The delay is typed into the deck from the flow's
+  every corner: every code exact, the top plate 280.3, 189.8 and
+  319.9 mV from the rails, supply_rejection 0 LSB and model_agreement
+  0 LSB at tt, ss_cold and ff_hot, in the clean-clone CI run of commit
+  60b8f83. The delay is typed into the deck from the flow's
   final report of 2026-12-25 (trk_lo, 3.00 ns at the slow corner), so a
   change of the logic or of the flow needs it read again.
 

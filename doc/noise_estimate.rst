@@ -117,8 +117,8 @@ Results
 -------
 
 All figures come from the noise runs of ``signoff run
-signoff/surcap.toml`` that ``.ci/run`` made on a clean clone on 2026-12-25
-(the same deck and corners as above, report in
+signoff/surcap.toml`` that ``.ci/run`` made on a clean clone of commit
+60b8f83 on 2026-12-26 (the same deck and corners as above, report in
 ``build/signoff/surcap/spec/noise``), with comp_core simulated from its
 extracted layout (capacitance only) and the other cells from their
 schematics, nominal devices, in mV rms unless a unit is given.
@@ -126,12 +126,12 @@ schematics, nominal devices, in mV rms unless a unit is given.
 ==========================  ========  ========  ========
 Figure                      tt        ss_cold   ff_hot
 ==========================  ========  ========  ========
-``sampled_mv_rms``          0.1288    0.1041    0.1598
+``sampled_mv_rms``          0.1278    0.1035    0.1588
 ``input_network_mv_rms``    0.0106    0.0084    0.0126
-``decision_mv_rms``         0.1615    0.1425    0.1829
-``noise_mv_rms``            0.2066    0.1765    0.2429
-``correlated_mv_rms``       0.1731    0.1458    0.2064
-``strobe_gain`` (V/V)       300.2     306.4     287.8
+``decision_mv_rms``         0.1615    0.1425    0.1828
+``noise_mv_rms``            0.2060    0.1761    0.2422
+``correlated_mv_rms``       0.1723    0.1454    0.2057
+``strobe_gain`` (V/V)       300.2     306.4     287.9
 ==========================  ========  ========  ========
 
 ``noise_mv_rms`` meets the 0.2 mV stretch row at ss_cold and misses it at
@@ -142,18 +142,19 @@ estimated wire loads, and raises the decision part a little.
 
 The poly resistors all make noise. Their shares on the array, from 1 kHz
 to 10 GHz, are in this table (uV rms, same runs). The vcmp filter's
-resistor is about 18 kohm and its hold capacitor 2.7 pF since vcmhold
-holds vcmp during the decisions (``doc/failures/vcmp_drift.rst``); with the
-former 137 kohm and no hold it gave 18.8 uV at tt. The estimate counts
+resistor is about 730 kohm on the 2.7 pF hold capacitor, a corner near
+80 kHz, so that vcmp does not follow the vcm pin's moves within a
+conversion (``doc/vcml_history.rst``). With the former 18 kohm it gave
+11.9 uV at tt, and with 137 kohm and no hold 18.8 uV. The estimate counts
 xrcmp's noise on the array in full, although vcmp holds the same sample
 from the same instant, so that most of it cancels at the decisions.
 
 ==================  ======  =======  ======
 Resistor            tt      ss_cold  ff_hot
 ==================  ======  =======  ======
-``xvcm.xrcmp``      11.9    7.79     13.0
-``xbias.xr1``       1.03    0.60     1.59
-``xvcm.xrcml``      2.02    1.24     2.40
+``xvcm.xrcmp``      4.01    3.66     4.21
+``xbias.xr1``       1.02    0.60     1.58
+``xvcm.xrcml``      0.21    0.18     0.23
 ==================  ======  =======  ======
 
 The input network's share is well below the array's kT/C (39 uV for 2.7 pF

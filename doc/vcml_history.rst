@@ -73,8 +73,9 @@ below it after the 0 V conversions. vcmp was still moving, by -0.88 mV and
 +0.71 mV over the last 125 ns of tracking. The equalize charge of the
 history conversions flows out through vcml's filter and the vcm pin's
 10 kohm source, so the pin is a few mV off when tracking starts and
-recovers with a time constant of about 230 ns. vcmp followed the pin
-through its 18 kohm filter (50 ns on 2.7 pF), and the reset loop holds
+recovers with a time constant of about 230 ns by hand (19 kohm on vcml's
+12 pF). vcmp followed the pin through its 18 kohm filter (50 ns on
+2.7 pF), and the reset loop holds
 the top plate on vcmp with a lag of its closed-loop time constant, so az
 stored the lag times vcmp's slope. This is the same lag that sets the
 converter's aperture delay (design review E7).
@@ -92,15 +93,18 @@ L = 800 um 0.172 and 0.171 mV. Two more changes came with it.
 * A wake switch (pfet_01v8_lvt, W = 2 um, L = 0.35 um, gate on rst_n)
   ties vcmp to the vcm pin while rst_n is low, since vcmp could not charge
   through the slow filter in time after power-up (``doc/powerup.rst``).
-* The hold switch has a second half-size dummy, on the filter side. The
-  first run of ``make offset-history`` with the slow filter moved the trip
-  point by up to -49 uV at ff_hot (-0.1514 mV plain, -0.2002 mV after the
-  vref conversions), in the same direction after either history, and
-  ``make powerup`` showed vcmp settling 2.6 mV (tt) and 4.5 mV (ff_hot)
-  below vcm. The half of the hold switch's channel charge that lands on
-  the filter side at each opening drained through the filter, so vcmp was
-  recharged through 730 kohm in every tracking phase, and the loop stored
-  that ramp's lag. The dummy takes that half back.
+* The hold switch has a second half-size dummy, on the filter side. Two
+  runs of ``make offset-history`` with the slow filter, before and after
+  the damping, moved the trip point at ff_hot by -29 and -49 uV after the
+  vref conversions and by 0 and -29 uV after the 0 V ones, the same
+  direction after either history, and ``make powerup`` read vcmp 2.6 mV
+  (tt) and 4.5 mV (ff_hot) below vcm at the eighth sampling instant. The
+  explanation that fits both is the hold switch's own channel charge: the
+  half that lands on the filter side at each opening drained through the
+  filter, so vcmp was recharged through 730 kohm in every tracking phase,
+  and the loop stored that ramp's lag. The dummy takes that half back.
+  With it, ``make powerup`` read vcmp between 0.02 mV below and 1.16 mV
+  above vcm at the eighth instant, and ``make offset-history`` gave the table above.
 
 vcml keeps its 9.1 kohm filter, and its excursion in the history run is
 unchanged (35.1 and 24.1 mV). Through the equalize switches it reaches

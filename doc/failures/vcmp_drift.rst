@@ -46,3 +46,12 @@ Second failure: slow start-up
   kT/C on vcmp to those on the top plate. The same short run at ss_cold
   and ff_hot read vcmp within 0.4 mV of vcm 1 us after t = 0, and the first
   conversion's auto-zero level within 0.3 mV of vcm.
+
+Third change: code history
+  The 18 kohm filter let vcmp follow the vcm pin's recovery from the
+  equalize charge during tracking, and the reset loop stored its lag, so
+  the trip point moved with the code history by up to 0.12 mV. The filter
+  is now about 730 kohm, a wake switch on rst_n ties vcmp to the pin during
+  reset, and a second dummy on the hold switch's filter side keeps its
+  channel charge from draining through the filter (``doc/vcml_history.rst``,
+  ``doc/powerup.rst``).

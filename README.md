@@ -45,7 +45,7 @@ The datasheet, `doc/datasheet.rst`, is the user's guide to the converter,
 with every figure over the corners. The table below is
 `build/signoff/surcap/spec/table.md` of the run of
 `signoff run signoff/surcap.toml` that `.ci/run` made on a clean clone of
-commit d1a4e4a on 2026-12-25 (empty HOME; exit 0, SIGNOFF PASS for surcap and SIGNOFF
+commit 60b8f83 on 2026-12-26 (empty HOME; exit 0, SIGNOFF PASS for surcap and SIGNOFF
 OPEN for comp_core).
 The comparator core is drawn (`design/layout/comp_core.tcl`) and every
 bench that holds it simulates its extraction (capacitance only); the
@@ -64,33 +64,34 @@ ff_hot, and the design's open items stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VDD plus VREF power at 500 kS/s, transistors | at most 360 | 112.99 | uW | tt | 112.99 | 112.99 | met on the schematic |
-| A 30 mV peak, 1 MHz sine on VDD moves no code from its quiet value | at most 2 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
+| VDD plus VREF power at 500 kS/s, transistors | at most 360 | 113.01 | uW | tt | 113.01 | 113.01 | met on the schematic |
+| A 30 mV peak, 1 MHz sine on VDD moves no code from its quiet value | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Model codes against transistor codes on the eight DC inputs | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Whole converter on transistors at typical, eight DC inputs from 5% to 95% of full scale | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Whole converter on transistors with the extracted comparator, eight DC inputs from 5% to 95% of full scale, no trim | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Least distance of the array top plate from either rail over every conversion of the codes run | at least 0 | 190.71 | mV | ss_cold | 190.71 | 318.06 | met on the schematic |
-| SNDR from the model, 0.9 full-scale sine, 4096 coherent samples | at least 56 | 58.216 | dB | ff_hot sample 1 | 58.216 | 59.407 | met on the schematic |
-| SNDR from the model, stretch | at least 59 | 58.216 | dB | ff_hot sample 1 | 58.216 | 59.407 | missed on the schematic (stretch) |
-| A 0.5 mV residue that follows a full-scale opposite decision resolves, extracted, both signs, each mismatch sample | at most 60 | 21.137 | ns | ss_cold sample 5 | 11.951 | 21.137 | met on the schematic |
-| Comparator offset after auto-zero, no trim, extracted, loaded by the top-plate capacitance: \|mean\| + 3 sigma | at least -1, at most 1 | -0.84274 | mV | ff_hot, 3sigma of 20 samples | -0.84274 | 0.15146 | met on the schematic |
+| Least distance of the array top plate from either rail over every conversion of the codes run | at least 0 | 189.83 | mV | ss_cold | 189.83 | 319.85 | met on the schematic |
+| SNDR from the model, 0.9 full-scale sine, 4096 coherent samples | at least 56 | 58.24 | dB | ff_hot sample 1 | 58.24 | 59.51 | met on the schematic |
+| SNDR from the model, stretch | at least 59 | 58.24 | dB | ff_hot sample 1 | 58.24 | 59.51 | missed on the schematic (stretch) |
+| A 0.5 mV residue that follows a full-scale opposite decision resolves, extracted, both signs, each mismatch sample | at most 60 | 21.166 | ns | ss_cold sample 3 | 9.6518 | 21.166 | met on the schematic |
+| Comparator offset after auto-zero, no trim, extracted, loaded by the top-plate capacitance: \|mean\| + 3 sigma | at least -1, at most 1 | -0.422 | mV | ff_hot, 3sigma of 20 samples | -0.422 | 0.214 | met on the schematic |
 | SAR control, worst setup slack over the slow and fast corners | at least 0 | 2.7494 | ns | tt | 2.7494 | 2.7494 | met |
 | SAR control, worst hold slack over the slow and fast corners | at least 0 | 0.1649 | ns | tt | 0.1649 | 0.1649 | met |
 | SAR control, routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Preamplifier phase margin in its unity-gain reset loop, loaded by the top plate | at least 60 | 90.589 | deg | ff_hot | 90.589 | 91.244 | met on the schematic |
-| Comparator input-referred noise, an estimate from .noise | at most 0.2 | 0.24292 | mV | ff_hot | 0.17652 | 0.24292 | missed on the schematic (stretch) |
+| Preamplifier phase margin in its unity-gain reset loop, loaded by the top plate | at least 60 | 90.66 | deg | ff_hot | 90.66 | 91.317 | met on the schematic |
+| Comparator input-referred noise, an estimate from .noise | at most 0.2 | 0.2422 | mV | ff_hot | 0.17611 | 0.2422 | missed on the schematic (stretch) |
 | SAR control self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | SAR control reset test in Icarus: outputs with an unknown value after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-The offset row keeps 0.16 mV of margin at ff_hot (worst 0.84 mV) since the
-auto-zero switch grew to 6 um to stop its leak at 1.62 V and 85 C
-(`doc/failures/az_leak_low_supply.rst`); it is listed in `signoff/pending`
-as `az_switch_charge`.
+The offset row keeps 0.58 mV of margin at ff_hot (worst -0.42 mV). The
+slow vcmp filter that keeps the code history off the trip point
+(`doc/vcml_history.rst`) leaves more of the hold switch's residual charge
+on vcmp, where it cancels more of the auto-zero switch's charge on the top
+plate.
 
 The drawn core's own configuration, `signoff run signoff/comp_core.toml`,
 in the same CI run: DRC clean in KLayout's and Magic's decks, LVS matched,
 1142.7 um2 (187.2 fF of extracted wiring, `doc/comp_core_layout.rst`),
-decision time 11.46 to 21.17 ns
+decision time 9.60 to 18.54 ns
 over 5 mismatch samples at each corner, and the planted layout fault caught
 by LVS. It ends SIGNOFF OPEN only because the decision fixture's other
 cells are not drawn (`signoff/pending`).
@@ -128,12 +129,9 @@ configurations (`signoff/surcap.toml`, the converter, and
 This is the test command that CI runs (`.ci/run`). The converter's
 configuration runs on all 8 cores, and the drawn core's starts on 6 of them
 when the converter's rows are done and only its planted faults, two
-simulations at a time, are left. The last clean-clone run (commit d1a4e4a,
+simulations at a time, are left. The last clean-clone run (commit 60b8f83,
 empty HOME, FLOW_HOME unset, nothing else running) ended with exit 0 after
-35.1 minutes of wall time and 252 minutes of CPU time. A second one, of
-commit b759610, which changes only documents, ended with exit 0 after 34.7
-minutes and wrote the same values.csv files. That is the best wall time
-reached, above the 30 minutes that CI aims at, and
+22.9 minutes of wall time and about 173 minutes of CPU time.
 [CI time](#ci-time) says where it goes.
 
 `make layout` draws the comparator core in Magic and checks its DRC
@@ -155,36 +153,62 @@ slack and routing figures, as the `flow` bench of CI does.
 
 ## CI time
 
-The runs of the clean-clone CI run of commit d1a4e4a. Each run is one
-ngspice thread, so its time, from the first to the last file of its
-folder, is also its CPU time; 8 to 10 simulations shared the 8 cores.
+The runs of the clean-clone CI run of commit 60b8f83. Each run is one
+ngspice thread, so its time, from its command file to the last file of its
+folder, is also its CPU time. 8 to 10 simulations shared the 8 cores.
 
 | Configuration and bench | Runs | CPU minutes | Longest run (minutes) |
 |---|---|---|---|
-| surcap psrr | 3 | 50.2 | 17.6 |
-| surcap agreement (block runs and a codes run) | 3 | 34.0 | 11.7 |
-| surcap decision | 15 | 31.8 | 2.4 |
-| surcap offset | 60 | 31.1 | 0.8 |
-| surcap codes | 3 | 28.6 | 10.2 |
-| surcap power | 1 | 19.6 | 19.6 |
+| surcap psrr | 3 | 29.4 | 10.5 |
+| surcap offset | 60 | 23.3 | 0.5 |
+| surcap decision | 15 | 22.7 | 1.7 |
+| surcap agreement (block runs and a codes run) | 3 | 18.7 | 6.5 |
+| surcap codes | 3 | 16.2 | 5.9 |
+| surcap power | 1 | 10.9 | 10.9 |
 | surcap model | 6 | 4.8 | 0.9 |
-| surcap flow, noise, loopgain, sar_bench, reset_test | 9 | 1.6 | 1.2 |
-| surcap faults: equalize_phase (decision) | 15 | 13.9 | 1.2 |
-| surcap faults: cdac_bit_order (model), small_az_switch, early_strobe | 10 | 7.9 | 1.4 |
-| comp_core decision | 15 | 44.7 | 3.5 |
-| All | | 268 | |
+| surcap flow, noise, loopgain, sar_bench, reset_test | 9 | 1.7 | 1.3 |
+| surcap faults: equalize_phase (decision) | 15 | 9.4 | 0.9 |
+| surcap faults: cdac_bit_order (model), small_az_switch, early_strobe | 10 | 7.0 | 1.4 |
+| comp_core decision | 15 | 28.6 | 2.4 |
+| All | | 173 | |
 
-The build and the Python tests took under a minute, the converter's rows
-26.1 minutes on 8 cores for 202 CPU minutes, and its planted faults 7.4
-minutes, in which signoff runs two simulations at a time while the drawn
-core's decision runs took the other 6 cores for 8.9 minutes. The rows alone
-need 25 minutes of 8 cores, and the power run (19.6 minutes at
-reltol = 1e-4) and the psrr runs (about 17 minutes each) are longer than
-the 15 minutes that a single run should take.
+The build and the Python tests took about 10 s, the converter's rows
+ended 17.1 minutes after the start, and its planted faults took 4.9 minutes
+more, while the drawn core's decision runs took the other 6 cores from
+17.3 to 22.8 minutes. The run of commit d1a4e4a took 35.1 minutes and
+268 CPU minutes for the same rows, samples and faults. Most of the
+difference is the damped vdd decoupling below, a change of the circuit.
 
-### Speed-ups
+### Damped supply decoupling
 
-These change how the benches search, not what they simulate:
+vdd reaches the IP through 1 ohm and 1 nH, and the IP's 40 pF of MOS
+decoupling sat straight on vdd, so every clock edge rang the supply at
+about 800 MHz for 10 ns and the solver followed it in steps of 50 to
+100 ps (`doc/failures/supply_ringing.rst`). Each decoupling capacitor now
+sits behind about 14.5 ohm of poly, about 5 ohm for the three, which damps
+the lead. On the first 4.7 us of the codes deck at tt this cut the time
+points from 18,730 to 9,858 and the Newton iterations from 61,258 to
+37,728, and the decision bench at tt took 52,046 iterations instead of
+78,170. In CI the whole-converter runs took about 40 % less CPU time (psrr
+50.2 to 29.4 CPU minutes, codes 28.6 to 16.2, power 19.6 to 10.9, the
+agreement bench 34.0 to 18.7) and the fixture's runs about 25 % less
+(offset 31.1 to 23.3, decision 31.8 to 22.7).
+
+This is a change of the circuit, not of the benches, so the figures moved
+with it, together with the vcmp filter of the same commit. Against the CI
+run of d1a4e4a: power 112.99 to 113.01 uW, supply rejection worst 1 to
+0 LSB, the top plate's least distance 190.71 to 189.83 mV (ss_cold),
+model SNDR worst 58.22 to 58.24 dB, decision time worst 21.14 to 21.17 ns
+(and 21.17 to 18.54 ns in the drawn core's configuration), the offset row's
+worst 0.84 to 0.42 mV, phase margin least 90.59 to 90.66 deg, noise worst
+0.243 to 0.242 mV. Every code of the codes and agreement runs is still
+exact, and the psrr run's 10 % input at ff_hot, which read one code high
+with the ripple on it before, no longer moves.
+
+### Speed-ups of the benches
+
+These came before the damping and change how the benches search, not what
+they simulate:
 
 - The offset and decision benches set each run's input, strobe and
   trial levels with `alter` on vector values. The `alterparam` and `reset`
@@ -230,7 +254,16 @@ times are not compared here.
   gave 117.25 uW, and a start-up at 1e-3 with the measured window at 1e-4
   gave 117.21 uW, so the window's power depends on how the start-up was
   solved, and the bench keeps 1e-4 throughout. These runs were plain
-  ngspice runs of the bench's deck at tt, outside CI.
+  ngspice runs of the bench's deck at tt, outside CI. With the damped
+  decoupling, the same deck at 1e-3 (`signoff sim` at tt) voided its run:
+  the converter was not converting in the power window, the flop fault of
+  `doc/failures/logic_flops_reltol.rst`. At 1e-4 it read 112.995 uW in
+  11.2 minutes.
+- The operating points take about a fifth of a fixture run (offset bench
+  at tt: 4,779 of 21,471 iterations for its 9 runs), because the direct
+  Newton attempt fails and gmin stepping follows. Skipping the attempt
+  (`noopiter`) saved about 100 of the 530 iterations of each, and allowing
+  it 400 iterations (`itl1`) did not make it converge. Neither is used.
 - On the first 4.7 us of the codes deck at tt, `itl4 = 40` left the 17,650
   time points unchanged, and `method = gear` took 22,509. About 30 % of the
   time points are rejected, and the steps stay near 0.1 ns for several ns
