@@ -12,7 +12,7 @@
 * The filter is slow (about 2 us) because the reset loop stores its lag
 * behind a moving vcmp. The equalize charge of one conversion leaves the
 * vcm pin recovering through the next tracking phase, and with an 18 kohm
-* filter the trip moved by up to 0.2 mV with the code history
+* filter the trip moved by up to 0.12 mV with the code history
 * (doc/vcml_history.rst).
 xrcmp vcm vcmf vss sky130_fd_pr__res_high_po_0p35 L=800
 * The hold switch is the auto-zero switch's own cell, driven by the same

@@ -131,7 +131,9 @@ configuration runs on all 8 cores, and the drawn core's starts on 6 of them
 when the converter's rows are done and only its planted faults, two
 simulations at a time, are left. The last clean-clone run (commit 60b8f83,
 empty HOME, FLOW_HOME unset, nothing else running) ended with exit 0 after
-22.9 minutes of wall time and about 173 minutes of CPU time.
+22.9 minutes of wall time and about 173 minutes of CPU time. A second one,
+of commit d13838a, which changes only documents and open-item text, ended
+with exit 0 after 22.1 minutes and wrote the same values.csv files.
 [CI time](#ci-time) says where it goes.
 
 `make layout` draws the comparator core in Magic and checks its DRC
@@ -189,7 +191,8 @@ sits behind about 14.5 ohm of poly, about 5 ohm for the three, which damps
 the lead. On the first 4.7 us of the codes deck at tt this cut the time
 points from 18,730 to 9,858 and the Newton iterations from 61,258 to
 37,728, and the decision bench at tt took 52,046 iterations instead of
-78,170. In CI the whole-converter runs took about 40 % less CPU time (psrr
+78,170 (`signoff sim` runs with `rusage`, schematic leaf cells and
+comp_core extracted, outside CI). In CI the whole-converter runs took about 40 % less CPU time (psrr
 50.2 to 29.4 CPU minutes, codes 28.6 to 16.2, power 19.6 to 10.9, the
 agreement bench 34.0 to 18.7) and the fixture's runs about 25 % less
 (offset 31.1 to 23.3, decision 31.8 to 22.7).
@@ -260,7 +263,8 @@ times are not compared here.
   `doc/failures/logic_flops_reltol.rst`. At 1e-4 it read 112.995 uW in
   11.2 minutes.
 - The operating points take about a fifth of a fixture run (offset bench
-  at tt: 4,779 of 21,471 iterations for its 9 runs), because the direct
+  at tt, `signoff sim` with `rusage`, comp_core extracted: 4,779 of 21,471
+  iterations for its 9 runs), because the direct
   Newton attempt fails and gmin stepping follows. Skipping the attempt
   (`noopiter`) saved about 100 of the 530 iterations of each, and allowing
   it 400 iterations (`itl1`) did not make it converge. Neither is used.
