@@ -37,11 +37,13 @@ signoff: all
 
 # Run everything that CI runs
 # The converter's configuration takes every core, and the drawn core's
-# starts on six of them once the converter's rows are done: the planted
-# faults that follow run two simulations at a time and leave the rest idle.
-# Both run even when the other fails, and the core's report follows.
-ADC_JOBS ?= 8
-CORE_JOBS ?= 6
+# starts on three quarters of them once the converter's rows are done: the
+# planted faults that follow run two simulations at a time and leave the
+# rest idle. Both run even when the other fails, and the core's report
+# follows.
+CORES := $(shell nproc)
+ADC_JOBS ?= $(CORES)
+CORE_JOBS ?= $(shell echo $$(( $(CORES) > 1 ? $(CORES) * 3 / 4 : 1 )))
 ADC_VALUES := build/signoff/surcap/spec/values.csv
 
 check: all test
@@ -77,7 +79,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 
 crossings: all
 	@rm -rf build/crossings
-	$(MAKE) -j8 --no-print-directory $(CROSSING_RUNS)
+	$(MAKE) -j$(CORES) --no-print-directory $(CROSSING_RUNS)
 	@grep -H -E ' (tt|ss|ff|sf|fs)_[a-z_]+: ' $(CROSSING_RUNS)
 
 build/crossings/%.log:
@@ -114,9 +116,9 @@ offset-history: all
 	@grep -H -E '^(trip_[a-z_]+_mv|vcml_[a-z_]+_mv) = ' build/offset_history/spec/offset_history/*/run.log
 	@grep -H -E '^const.offset_mv = |^offset_mv = ' build/offset_history/spec/offset/*/run.log
 
-# Bisect the transitions at the major carries at tt (not run in CI)
+# Bisect the transitions at the major carries at tt and ss_cold (not run in CI)
 transitions: all
-	signoff sim signoff/transitions.toml transitions --corner tt --samples 0 --out build/transitions
+	signoff sim signoff/transitions.toml transitions --corner tt,ss_cold --samples 0 -j 2 --out build/transitions
 
 clean:
 	rm -rf build
@@ -126,3 +128,4 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/doc.mk
+include mk/sine.mk

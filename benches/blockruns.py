@@ -21,6 +21,12 @@ VIN_WIRE_F = 60e-15
 DECISION_S = 20e-9
 SETTLE_WINDOW_S = 55e-9
 
+# Ramp of the loop-lag run, about the rms slope of the 0.9 full-scale sine
+# at 200 kHz, 0.3 to 0.7 V and back
+LOOP_RAMP_V_PER_S = 0.4e6
+LOOP_LOW_V = 0.3
+LOOP_HIGH_V = 0.7
+
 FIGURE = re.compile(r"^(?:[a-z]+[0-9]*\.)?([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -125,7 +131,8 @@ def simulate(env, deck, expect):
     bad = [key for key in expect if not math.isfinite(figures[key])]
     if bad:
         raise BlockRunError(f"{name}: {', '.join(bad)} is not a number in {log_path}")
-    log(f"{name}: " + ", ".join(f"{key} {figures[key]:.6g}" for key in expect))
+    if expect:
+        log(f"{name}: " + ", ".join(f"{key} {figures[key]:.6g}" for key in expect))
     return figures
 
 
@@ -203,10 +210,63 @@ print c_node_ff c_unit_ff c_top_ff
     return assemble(env, path, "top_bench", extra=(".param sw_mm_cmim=0",))
 
 
+def loop_deck(env):
+    ramp_ns = (LOOP_HIGH_V - LOOP_LOW_V) / LOOP_RAMP_V_PER_S * 1e9
+    up, high = 600, 600 + ramp_ns
+    down, low = high + 1000, high + 1000 + ramp_ns
+    text = f"""surcap model: reset loop's lag, az closed, the bottom plates on a ramp
+.include benches/comp_fixture.sp
+.include design/spice/comp_core.sp
+.include design/spice/ctlgen.sp
+.include design/spice/drivers.sp
+.include design/spice/vcmhold.sp
+.include design/spice/cdac.sp
+
+* Converter state while tracking: az closed, every bottom plate on vin
+vsup vdd 0 {{vdd}}
+.include benches/ports.sp
+vclk clk 0 0
+vaz az 0 {{vdd}}
+vtrk track 0 {{vdd}}
+vdhi dac_hi 0 0
+vdlo dac_lo 0 0
+vstb strobe 0 0
+xfix vdd 0 vin vref vcm ibias clk az track dac_hi dac_lo strobe comp top comp_fixture
+ccomp comp 0 5f
+
+* Ramp vin up and back down, from an ideal source
+vin_src vin 0 pwl(0 {LOOP_LOW_V} {up}n {LOOP_LOW_V} {high:.1f}n {LOOP_HIGH_V}
++ {down:.1f}n {LOOP_HIGH_V} {low:.1f}n {LOOP_LOW_V} {low + 400:.1f}n {LOOP_LOW_V})
+
+.options klu
+.tran 1n {low + 400:.1f}n
+
+.control
+set num_threads=1
+run
+
+* Average the top plate at rest and over the second half of each ramp
+meas tran top_low avg v(top) from={up - 200}n to={up}n
+meas tran top_high avg v(top) from={down - 200:.1f}n to={down:.1f}n
+meas tran top_rise avg v(top) from={up + ramp_ns / 2:.1f}n to={high:.1f}n
+meas tran top_fall avg v(top) from={down + ramp_ns / 2:.1f}n to={low:.1f}n
+let rise_mv = 1000*(top_rise - (top_low + top_high)/2)
+let fall_mv = 1000*((top_low + top_high)/2 - top_fall)
+let rest_step_mv = 1000*(top_high - top_low)
+print rise_mv fall_mv rest_step_mv
+.endc
+.end
+"""
+    path = env["dir"] / "loop_source.sp"
+    path.write_text(text)
+    return assemble(env, path, "loop_bench")
+
+
 def measure(env):
     """Run every block bench and return the model's parameters."""
     array = simulate(env, array_deck(env), [f"c_bit{bit}_ff" for bit in range(BITS)] + ["c_dummy_ff"])
     top = simulate(env, top_deck(env), ["c_node_ff", "c_unit_ff", "c_top_ff"])
+    loop = simulate(env, loop_deck(env), ["rise_mv", "fall_mv", "rest_step_mv"])
 
     # Offset with an array free of mismatch, so that it is not counted twice
     offset_deck = assemble(env, "benches/offset.sp", "offset_bench", extra=(".param sw_mm_cmim=0",))
@@ -241,6 +301,15 @@ def measure(env):
     loads = {**bits, "d": dummy}
     c_switch = sum(loads[key] * SWITCH_LOAD[key] * unit for key in loads) / total
 
+    # Lag of the reset loop
+    # On a ramp the loop holds the top plate off its rest level, and az stores
+    # that standoff on the array and c_top alike. The array then holds vin as
+    # it was standoff x C_node / (C_array x slope) earlier.
+    node = top["c_node_ff"] * 1e-15
+    loop_lag = {edge: loop[f"{edge}_mv"] * 1e-3 / LOOP_RAMP_V_PER_S * node / (node - c_top)
+                for edge in ("rise", "fall")}
+    tau_loop = (loop_lag["rise"] + loop_lag["fall"]) / 2
+
     # Settling of one bit's step through the slower reference path
     tau_dac = max(ron["ron_vref_ohm"], ron["ron_vss_ohm"]) * SWITCH_LOAD[9] * unit
     settle = math.exp(-SETTLE_WINDOW_S / tau_dac)
@@ -256,6 +325,7 @@ def measure(env):
         "noise_decision_v": noise["decision_mv_rms"] * 1e-3,
         "noise_input_v": noise["input_network_mv_rms"] * 1e-3,
         "tau_source_s": SOURCE_OHM * (total + VIN_WIRE_F),
+        "tau_loop_s": tau_loop,
         "c_switch": c_switch,
         "decision_s": DECISION_S,
         "settle": settle,
@@ -265,6 +335,8 @@ def measure(env):
         "ktc_mv_rms": 1e3 * math.sqrt(BOLTZMANN * (env["temp_c"] + 273.15) / (total + c_top)),
         "comparator_offset_mv": offset["offset_mv"],
         "tau_dac_ps": tau_dac * 1e12,
+        "loop_rise_ns": loop_lag["rise"] * 1e9,
+        "loop_fall_ns": loop_lag["fall"] * 1e9,
     }
     return params, table, extras
 
@@ -310,6 +382,9 @@ def print_params(params, table, extras):
     print(f"noise_input_mv = {params['noise_input_v'] * 1e3:.6g}")
     print(f"ktc_mv = {extras['ktc_mv_rms']:.6g}")
     print(f"tau_source_ns = {params['tau_source_s'] * 1e9:.6g}")
+    print(f"tau_loop_ns = {params['tau_loop_s'] * 1e9:.6g}")
+    print(f"loop_rise_ns = {extras['loop_rise_ns']:.6g}")
+    print(f"loop_fall_ns = {extras['loop_fall_ns']:.6g}")
     print(f"c_switch_ff = {params['c_switch'] * 1e15:.6g}")
     print(f"ron_min_ohm = {min(ohm for _, ohm in table):.6g}")
     print(f"ron_max_ohm = {max(ohm for _, ohm in table):.6g}")

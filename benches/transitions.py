@@ -12,14 +12,16 @@ from surcap_meas import codes
 ROOT = Path.cwd()
 DECK = ROOT / "benches" / "transitions.sp"
 
-# Transitions k-1/k, three a run, low and high inputs taken in turn
+# Transitions k-1/k, seven a run, low and high inputs taken in turn
 GROUPS = [
-    [32, 992, 256],
-    [64, 960, 384],
-    [128, 896, 640],
-    [16, 768, 512],
+    [32, 992, 256, 768, 511, 896, 64],
+    [16, 960, 384, 640, 128, 767, 512],
 ]
 STEPS = 8
+UNCOUNTED = 2
+CONVERSION_NS = 2000
+FIRST_STEP_NS = 2480
+TAIL_NS = 220
 WINDOW_LSB = 2.0
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -48,24 +50,35 @@ def flatten(path, seen=()):
     return lines
 
 
-def write_deck(folder, header, netlist, inputs_v):
+def write_deck(folder, header, netlist, inputs_v, vref):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     body = flatten(DECK)
     title, rest = body[0], body[1:]
     deck = [title, f".include {header}", f".include {netlist}", *rest]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    params = " ".join(f"in{3 + index}={value:.9f}" for index, value in enumerate(inputs_v))
-    (folder / "inputs.sp").write_text(f".param {params}\n")
+
+    # Step the source 20 ns ahead of each conversion, after the uncounted pair
+    levels = [0.0, vref, *inputs_v]
+    points = [f"0 {levels[0]:.9f}"]
+    for index in range(1, len(levels)):
+        step = FIRST_STEP_NS + CONVERSION_NS * (index - 1)
+        points.append(f"{step}n {levels[index - 1]:.9f} {step + 1}n {levels[index]:.9f}")
+    stop = FIRST_STEP_NS + CONVERSION_NS * (len(levels) - 1) + TAIL_NS
+    lines = [f"vin_src vin_src 0 pwl({points[0]}"]
+    lines += [f"+ {point}" for point in points[1:]]
+    lines[-1] += ")"
+    lines.append(f".tran 5n {stop}n")
+    (folder / "inputs.sp").write_text("\n".join(lines) + "\n")
 
 
 def run_group(folder, header, netlist, inputs_v, vref):
-    write_deck(folder, header, netlist, inputs_v)
+    write_deck(folder, header, netlist, inputs_v, vref)
     with open(folder / "run.log", "w") as output:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode})")
-    counted, _ = codes.measure(str(folder / "codes.dat"), vref, skip=2, expect=len(inputs_v))
+    counted, _ = codes.measure(str(folder / "codes.dat"), vref, skip=UNCOUNTED, expect=len(inputs_v))
     return [result.code for result in counted]
 
 
@@ -102,8 +115,8 @@ def main():
         if WINDOW_LSB - abs(error) < 0.05:
             log(f"transition {code - 1}/{code} lies at the edge of the +-{WINDOW_LSB} LSB window")
         worst = max(worst, abs(error))
-        print(f"err_{code}_lsb = {error:.3f}")
-    print(f"err_max_lsb = {worst:.3f}")
+        print(f"err_{code}_lsb = {error:.4f}")
+    print(f"err_max_lsb = {worst:.4f}")
     return 0
 
 

@@ -1,4 +1,4 @@
-surcap transitions: whole converter from reset, uncounted pair then three inputs near transitions
+surcap transitions: whole converter from reset, uncounted pair then inputs near transitions
 
 .include design/spice/surcap_adc.sp
 * comp_core comes extracted in the netlist that signoff hands the command
@@ -7,10 +7,6 @@ surcap transitions: whole converter from reset, uncounted pair then three inputs
 .include design/spice/cdac.sp
 .include design/spice/vcmhold.sp
 .include design/spice/sar_ctrl_cosim.sp
-
-* Inputs in3 to in5 come from the search, in inputs.sp beside the run
-.param in1=0 in2={vref}
-.include inputs.sp
 
 * Supplies through their port impedances
 vsup vdd_src 0 {vdd}
@@ -25,9 +21,9 @@ vrst rst_src 0 pwl(0 0 330n 0 331n {vdd})
 rrst rst_src rst_n 50
 
 * Input steps 20 ns ahead of each c0, 500 ohm source
-vin_src vin_src 0 pwl(0 {in1}
-+ 2480n {in1} 2481n {in2} 4480n {in2} 4481n {in3} 6480n {in3} 6481n {in4}
-+ 8480n {in4} 8481n {in5})
+* The source and the run's length come from the search, in inputs.sp beside
+* the run: 0 V and vref uncounted, then the inputs near the transitions.
+.include inputs.sp
 rin vin_src vin 500
 
 xadc vdd 0 vin vref vcm ibias clk rst_n
@@ -47,7 +43,6 @@ cl0 data0 0 10f
 cld done 0 10f
 
 .options klu
-.tran 5n 10.7u
 .save v(vin_src) v(xadc.top) v(vdd) v(rst_n) v(xadc.az) v(done)
 + v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 

@@ -66,6 +66,37 @@ c6 to c15      The latch decides bit 9 to bit 0 at each rising edge, and the
 rise           logic takes the decision at the following falling edge.
 =============  ==================================================================
 
+Aperture delay
+~~~~~~~~~~~~~~
+
+The converter samples vin ahead of az's opening. While the input is
+tracked, the comparator's reset loop holds the top plate with a lag of
+about its closed-loop time constant, and az stores that lag with the
+sample. The 500 ohm source with the array adds its own. A sine fit to 32
+transistor-level codes of a 0.9 full-scale sine (172 to 234 kHz, ``make
+sine``, ``doc/sine.rst``) puts the effective sampling instant ahead of az's
+fall by:
+
+=========  ===============  ================  =============
+Corner     Aperture delay   Reset loop part   Source part
+=========  ===============  ================  =============
+tt         19.9 ns          18.0 ns           1.4 ns
+ss_cold    24.4 ns          21.9 ns           1.8 ns
+ff_hot     16.5 ns          14.8 ns           1.0 ns
+=========  ===============  ================  =============
+
+The benches' logic moves az 3.0 ns after clk, so the instant lies 13.3 to
+21.0 ns before the c5 rising edge of clk. The delay is the same for every
+sample and adds no error to a record: every code of those runs is within
+1 LSB of an ideal quantizer sampling that far ahead, and the fit residual
+is within 0.03 LSB rms of that quantizer's. Two converters sampling one
+signal differ by their delays, up to 8 ns over the corners. Aperture jitter
+was not simulated. The figures come from the schematic with comp_core
+extracted, nominal devices, on the circuit of commit 0ec6620.
+
+Output timing
+~~~~~~~~~~~~~
+
 The code of a sample taken at c5 rise appears on data[9:0] at the c0 rise
 that ends its conversion, 11 cycles (1.375 us) after the sampling instant,
 and done is high for that one cycle. Read data[9:0] on the falling edge of
@@ -176,11 +207,34 @@ from the comparator noise:
 .. image:: model_linearity.png
 
 The transitions at the major carries, bisected on the transistor converter
-at tt (``make transitions``, ``doc/transitions.rst``). This run was made on
-an earlier tree whose auto-zero switch was W = 2 um instead of 6 um, and it
-has not been repeated on the present tree:
+at tt and ss_cold (``make transitions``) and found in the model at the same
+corners (``make model-transitions``), nominal devices, on the circuit of
+commit 0ec6620 (``doc/transitions.rst``). Every transistor transition lies
+within 0.055 LSB of ideal and within 0.035 LSB of the model's:
 
 .. image:: transitions.png
+
+Array matching
+~~~~~~~~~~~~~~
+
+The array's unit is a 1 x 1 um MIM capacitor, whose mismatch the kit's
+continuous model puts at about 0.41 % sigma and the kit's older model at
+about 2.5 %. With the unit sigma as an input of the model at ss_cold, 20
+arrays a sigma from fixed seeds (``make unit-mismatch``,
+``doc/unit_mismatch.rst``, model of commit 0ec6620):
+
+=================  ===============  ================  ==================
+Unit sigma         SNDR, worst      SNDR, median      Worst abs INL
+=================  ===============  ================  ==================
+0.41 %             59.22 dB         59.45 dB          0.40 LSB
+1 %                58.72 dB         59.18 dB          0.57 LSB
+2 %                56.75 dB         58.20 dB          0.89 LSB
+2.5 %              56.36 dB         58.08 dB          1.04 LSB
+3 %                55.00 dB         57.80 dB          1.13 LSB
+=================  ===============  ================  ==================
+
+The 56 dB SNDR limit holds for every array up to 2.5 % unit sigma and is
+lost between 2.5 and 3 %, where 4 of 20 arrays fall below it.
 
 The comparator core's layout (``design/layout/comp_core.tcl``,
 ``doc/comp_core_layout.rst``):
@@ -211,5 +265,7 @@ reason. Those that bear on a user are the following.
   3.0 ns after the clock at every corner, the routed logic's slowest output
   at the slow corner (``doc/flow.rst``). The power bench runs the Yosys
   netlist as kit cells, without the flow's clock tree and port buffers.
-- The transistor-level transitions were bisected on an earlier tree, and
-  DNL and INL over every code come from the model only.
+- DNL and INL over every code come from the model only. The transistor
+  converter was bisected at 14 transitions of the major carries.
+- The aperture delay and the transitions come from nominal devices, with
+  no mismatch run.

@@ -460,9 +460,19 @@ Failing case
 Severity
   The model's linearity and SNDR may be optimistic.
 Fix as built
-  None yet. Open, as ``model_code_dependence`` in ``signoff/pending``.
+  ``make transitions`` bisects 14 transitions at the major carries,
+  510/511 and 766/767 among them, on the transistor converter at tt and
+  ss_cold, and ``make model-transitions`` finds the same transitions in the
+  model with the same corner's parameters and its noise terms at zero
+  (``doc/transitions.rst``). No code-dependent term was needed.
 Covered by
-  Nothing yet.
+  The runs of 2026-12-26 on the circuit of commit 0ec6620 (transistors,
+  comp_core extracted, no mismatch): every transistor transition lies
+  within 0.055 LSB of ideal at tt and ss_cold, 510/511 and 766/767 0.023
+  to 0.039 LSB below it, and every one within 0.035 LSB of the model's,
+  against the 0.25 LSB at which a model term would be owed. The only
+  pattern is a gain error of about 0.02 LSB over the range. The earlier
+  errors at 510/511 and 766/767 went with the vcmp history that E2 removed.
 
 E5: the array's unit rests on one mismatch model
 ------------------------------------------------
@@ -515,6 +525,22 @@ Severity
   The model's response to fast inputs differs from the transistors' by
   about 18 ns of sampling time.
 Fix as built
-  None yet. Open, as ``model_sampling_instant`` in ``signoff/pending``.
+  The model has a third lag term, ``tau_loop_s``, added to the source's and
+  the input switch's at az's fall (``doc/model.rst``). A block run of the
+  model bench measures it: the comparator fixture with az closed and vin
+  ramped at 0.4 V/us, where the top plate's standoff over the slope, scaled
+  by the node's share of the array, is the loop's lag. ``make sine``
+  converts 32 samples of a 0.9 full-scale sine on the transistor converter
+  at tt, ss_cold and ff_hot and converts the same samples in the model
+  (``doc/sine.rst``). The datasheet states the aperture delay.
 Covered by
-  Nothing yet.
+  ``make sine`` of 2026-12-26 (transistors, comp_core extracted, no
+  mismatch): the transistors sample 19.9, 24.4 and 16.5 ns ahead of az's
+  fall at tt, ss_cold and ff_hot, and the loop lag from the block run is
+  18.0, 21.9 and 14.8 ns. The model's instant moved from 1.2 to 1.8 ns
+  ahead to 19.6, 23.7 and 16.0 ns ahead. Without the term 31 or 32 of the
+  32 model codes differed from the transistors', by up to 11 LSB; with it
+  7, 11 and 7 differ, each by 1 LSB. The fit residuals (0.34, 0.27 and
+  0.30 LSB rms) stand within 0.03 LSB of an ideal quantizer's at the same
+  instants. The model_sndr and model_agreement rows run the model with the
+  term in CI.

@@ -14,7 +14,12 @@ Equations
 When az opens at c5 rise, every bottom plate holds the input as it was one
 tracking lag earlier, plus the input network's sampled noise:
 
-    V_s = vin - (tau_source + R_on(vin) c_switch) dvin/dt + n_input
+    V_s = vin - (tau_source + R_on(vin) c_switch + tau_loop) dvin/dt + n_input
+
+tau_loop is the reset loop's lag. While az is closed the preamplifier holds
+the top plate, and on a moving input it stands off its rest level by an
+amount in proportion to the slope. az stores that standoff with the sample,
+so the array holds the input as it was tau_loop earlier.
 
 At each strobe the top plate has moved from its auto-zero level by
 
@@ -60,6 +65,10 @@ ron table         ``benches/ron_sweep.sp``: the input TG's on-resistance from 0 
 c_switch          The charge-weighted load of one input switch: 64 units on the
                   switches of bits 9 to 6, fewer on bits 5 to 0.
 tau_source_s      The 500 ohm source times the array and 60 fF of estimated wiring.
+tau_loop_s        Transient of the comparator fixture with az closed, vin ramped at
+                  0.4 V/us from 0.3 to 0.7 V and back: the top plate's standoff from
+                  its rest level, the mean of both ramps, over the slope, times
+                  C_node / (C_node - c_top) from the AC run above.
 settle            The fraction of a step left 55 ns after it, through the slower of
                   the vref and vss switches with 64 units.
 decision_s        20 ns, the latch delay used for the model's timing. The
@@ -83,6 +92,13 @@ transistor run sampled. Its noise terms are set to zero, since ngspice's
 devices make no noise in a transient run. It prints ``diff_max_lsb``, the
 largest difference of the eight counted codes.
 
+Those inputs are held still, so the lags do not enter there. ``make sine``
+(``doc/sine.rst``) converts 32 samples of a sine at tt, ss_cold and ff_hot
+on the transistors and in the model at the same instants, each with its
+slope. In the run recorded there, every model code with ``tau_loop_s`` was
+within 1 LSB of the transistors', and the model sampled 0.3 to 0.8 ns
+later than they did. Without it, codes differed by up to 11 LSB.
+
 Running the model
 -----------------
 
@@ -90,6 +106,10 @@ Running the model
 example ``python3 -m surcap_meas.model --params params.txt sine --bin 2039``.
 Without ``--params`` the model is ideal, which ``rtl/sar_ctrl_tb.sv`` uses
 to check the logic.
+
+``Model.dc`` in ``surcap_meas/model.py`` converts a list of levels, each
+held for one conversion. Given ``slopes`` (V/s), it writes them as a second
+column of the list, and the model lags each level against its own slope.
 
 Planted fault
 -------------

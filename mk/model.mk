@@ -14,3 +14,32 @@ model-ramp: $(PARAMS)
 
 $(MODEL_RAMP_RUN)/spec/model/ss_cold_sample_1/params.txt: | all
 	signoff sim signoff/surcap.toml model --corner ss_cold --samples 2 --out $(MODEL_RAMP_RUN)
+
+# Sweep the array's unit mismatch in the model at ss_cold (not run in CI)
+# The nominal parameters come from the model bench without mismatch, and
+# every sigma converts 20 arrays drawn from fixed seeds.
+UNIT_RUN := build/unit_mismatch
+UNIT_SIGMAS := 0.41 1 1.5 2 2.5 3 4
+
+.PHONY: unit-mismatch model-transitions
+
+unit-mismatch: $(UNIT_RUN)/nominal/spec/model/ss_cold/params.txt
+	$(PYTHON) benches/unit_mismatch.py $< $(UNIT_RUN)/arrays $(UNIT_SIGMAS:%=--sigma %) \
+	  --arrays 20 --ramps 20 --jobs 2
+
+$(UNIT_RUN)/nominal/spec/model/ss_cold/params.txt: | all
+	signoff sim signoff/surcap.toml model --corner ss_cold --samples 0 --out $(UNIT_RUN)/nominal
+
+# Find the model's transitions at tt and ss_cold beside the transistors' (not run in CI)
+# Run make transitions first.
+TRANSITIONS_MODEL := build/transitions_model
+
+model-transitions: | all
+	signoff sim signoff/surcap.toml model --corner tt,ss_cold --samples 0 -j 2 --out $(TRANSITIONS_MODEL)/nominal
+	@for corner in tt ss_cold; do \
+	  echo "$$corner:"; \
+	  $(PYTHON) benches/model_transitions.py $(TRANSITIONS_MODEL)/nominal/spec/model/$$corner/params.txt \
+	    $(TRANSITIONS_MODEL)/$$corner --transistors build/transitions/spec/transitions/$$corner/command.log \
+	    > $(TRANSITIONS_MODEL)/$$corner.txt || exit 1; \
+	  cat $(TRANSITIONS_MODEL)/$$corner.txt; \
+	done

@@ -58,6 +58,7 @@ module model_top;
   real   ramp_from;
   real   ramp_to;
   real   levels [$];
+  real   slopes [$];
   int    samples_taken = 0;
   int    conversions = 0;
   int    progress_step;
@@ -88,15 +89,18 @@ module model_top;
       $fatal(1, "model_top: +%s is needed for +stimulus=%s", name, stimulus);
   endtask
 
-  // Read one level a line, skipping blanks and comments
+  // Read one level a line, and its slope in V/s if given
   task automatic read_levels(string path);
     int    file;
     int    line_number = 0;
     string line;
     string word;
+    string second;
     string rest;
     real   value;
+    real   slope;
     bit    ok;
+    bit    good;
 
     file = $fopen(path, "r");
     if (file == 0)
@@ -104,17 +108,25 @@ module model_top;
     while ($fgets(line, file)) begin
       line_number++;
       line = analog.strip_comment(line);
-      case ($sscanf(line, "%s %s", word, rest))
+      case ($sscanf(line, "%s %s %s", word, second, rest))
         0, -1: continue;
         1: begin
           analog.parse_real(word, value, ok);
+          slope = 0.0;
           if (!ok)
             $fatal(1, "model_top: %s line %0d: not a number: %s", path, line_number, line);
         end
-        default: $fatal(1, "model_top: %s line %0d: expected one level: %s",
+        2: begin
+          analog.parse_real(word, value, ok);
+          analog.parse_real(second, slope, good);
+          if (!ok || !good)
+            $fatal(1, "model_top: %s line %0d: not a number: %s", path, line_number, line);
+        end
+        default: $fatal(1, "model_top: %s line %0d: expected a level and a slope at most: %s",
                         path, line_number, line);
       endcase
       levels.push_back(value);
+      slopes.push_back(slope);
     end
     $fclose(file);
     if (levels.size() == 0)
@@ -190,8 +202,9 @@ module model_top;
       vin = ramp_from + (ramp_to - ramp_from) * sample / count;
       vin_slope = (ramp_to - ramp_from) / (count * CONVERSION * 1.0e-9);
     end else begin
-      vin = levels[sample < levels.size() ? sample : levels.size() - 1];
-      vin_slope = 0.0;
+      sample = (sample < levels.size()) ? sample : levels.size() - 1;
+      vin = levels[sample];
+      vin_slope = slopes[sample];
     end
   endtask
 

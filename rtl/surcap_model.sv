@@ -14,7 +14,7 @@ module surcap_model (
 );
 
   localparam int  BITS = 10;
-  localparam int  NAMES = 24;
+  localparam int  NAMES = 25;
   localparam real UNIT = 2.0e-15;
 
   // Index of each name
@@ -28,18 +28,20 @@ module surcap_model (
   localparam int NOISE_DECISION_V = 16;
   localparam int NOISE_INPUT_V = 17;
   localparam int TAU_SOURCE_S = 18;
-  localparam int C_SWITCH = 19;
-  localparam int DECISION_S = 20;
-  localparam int SETTLE = 21;
-  localparam int SEED = 22;
-  localparam int RON = 23;
+  localparam int TAU_LOOP_S = 19;
+  localparam int C_SWITCH = 20;
+  localparam int DECISION_S = 21;
+  localparam int SETTLE = 22;
+  localparam int SEED = 23;
+  localparam int RON = 24;
 
   string names [NAMES] = '{"vref", "temp_c",
                            "c_bit9", "c_bit8", "c_bit7", "c_bit6", "c_bit5",
                            "c_bit4", "c_bit3", "c_bit2", "c_bit1", "c_bit0",
                            "c_dummy", "c_top", "offset_v", "noise_sampled_v",
                            "noise_decision_v", "noise_input_v", "tau_source_s",
-                           "c_switch", "decision_s", "settle", "seed", "ron"};
+                           "tau_loop_s", "c_switch", "decision_s", "settle", "seed",
+                           "ron"};
 
   real             vref = 1.0;
   real             temp_c = 27.0;
@@ -51,6 +53,7 @@ module surcap_model (
   real             noise_decision_v = 0.0;
   real             noise_input_v = 0.0;
   real             tau_source_s = 0.0;
+  real             tau_loop_s = 0.0;
   real             c_switch = 0.0;
   real             decision_s = 20.0e-9;
   real             settle = 0.0;
@@ -199,6 +202,7 @@ module surcap_model (
       NOISE_DECISION_V: noise_decision_v = value;
       NOISE_INPUT_V:    noise_input_v = value;
       TAU_SOURCE_S:     tau_source_s = value;
+      TAU_LOOP_S:       tau_loop_s = value;
       C_SWITCH:         c_switch = value;
       DECISION_S:       decision_s = value;
       SETTLE:           settle = value;
@@ -212,7 +216,8 @@ module surcap_model (
     for (int index = 0; index < BITS; index++)
       if (c_bit[index] <= 0.0)
         $fatal(1, "model: %s: c_bit%0d must be positive", path, index);
-    if (c_dummy < 0.0 || c_top < 0.0 || c_switch < 0.0 || tau_source_s < 0.0)
+    if (c_dummy < 0.0 || c_top < 0.0 || c_switch < 0.0 || tau_source_s < 0.0 ||
+        tau_loop_s < 0.0)
       $fatal(1, "model: %s: a capacitance or time constant is negative", path);
     if (noise_sampled_v < 0.0 || noise_decision_v < 0.0 || noise_input_v < 0.0)
       $fatal(1, "model: %s: a noise rms is negative", path);
@@ -231,7 +236,8 @@ module surcap_model (
     $display("model:   offset_v %g V", offset_v);
     $display("model:   noise_sampled_v %g V, noise_decision_v %g V, noise_input_v %g V",
              noise_sampled_v, noise_decision_v, noise_input_v);
-    $display("model:   tau_source_s %g s, c_switch %g F", tau_source_s, c_switch);
+    $display("model:   tau_source_s %g s, tau_loop_s %g s, c_switch %g F",
+             tau_source_s, tau_loop_s, c_switch);
     $display("model:   decision_s %g s, settle %g, seed %0d", decision_s, settle, seed);
     for (int index = 0; index < ron_vin.size(); index++)
       $display("model:   ron at %g V: %g ohm", ron_vin[index], ron_ohm[index]);
@@ -324,14 +330,15 @@ module surcap_model (
   endfunction
 
   // Sample the input when az opens
-  // The source and switch lag is taken as a first-order tracking error
-  // against the slope that the top level gives with vin.
+  // The source, the input switch and the reset loop each lag the input, and
+  // their sum is taken as a first-order tracking error against the slope that
+  // the top level gives with vin.
   always @(negedge az) begin
     real lag;
 
     if (ron_hold && !ron_ready)
       hold_ron();
-    lag = tau_source_s + on_resistance(vin) * c_switch;
+    lag = tau_source_s + on_resistance(vin) * c_switch + tau_loop_s;
     sampled = vin - lag * vin_slope + noise_input_v * gaussian();
     stored_noise = noise_sampled_v * gaussian();
     previous_top = 0.0;

@@ -130,15 +130,25 @@ class Model:
             sfdr_db=spectrum.sfdr_db(codes, signal_bin),
         )
 
-    def dc(self, levels, skip=2):
+    def dc(self, levels, skip=2, slopes=None, name="dc"):
+        """Convert each level once, held with its slope in V/s if slopes are given."""
         levels = [float(level) for level in levels]
         if not levels:
             raise ModelError("no DC level to convert")
         if not all(np.isfinite(levels)):
             raise ModelError("a DC level is not a finite number")
-        path = self.folder / "dc.list"
-        path.write_text("".join(f"{level!r}\n" for level in levels))
-        return self.run("dc", ["+stimulus=list", f"+list={path}", f"+skip={int(skip)}"], len(levels))
+        if slopes is None:
+            lines = [f"{level!r}\n" for level in levels]
+        else:
+            slopes = [float(slope) for slope in slopes]
+            if len(slopes) != len(levels):
+                raise ModelError(f"{len(slopes)} slopes for {len(levels)} levels")
+            if not all(np.isfinite(slopes)):
+                raise ModelError("a slope is not a finite number")
+            lines = [f"{level!r} {slope!r}\n" for level, slope in zip(levels, slopes)]
+        path = self.folder / f"{name}.list"
+        path.write_text("".join(lines))
+        return self.run(name, ["+stimulus=list", f"+list={path}", f"+skip={int(skip)}"], len(levels))
 
     def ramp(self, count, start, stop, skip=2):
         plusargs = ["+stimulus=ramp", f"+count={int(count)}", f"+from={float(start)!r}",

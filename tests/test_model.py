@@ -88,6 +88,7 @@ def test_ideal_ramp_takes_every_code(ideal):
     "name, changes, table, ron_mean",
     [
         ("source", {"tau_source_s": "1.6e-6"}, "", False),
+        ("loop", {"tau_loop_s": "1.6e-6"}, "", False),
         ("switch", {"c_switch": "1e-9"}, "ron 0.05 1600\nron 0.2 1600\n", False),
         ("mean", {"c_switch": "1e-9"}, "ron -1 1e6\nron 0.1 1000\nron 0.2 2200\nron 2 1e6\n", True),
     ],
@@ -99,6 +100,27 @@ def test_input_lag_follows_the_slope(folder, name, changes, table, ron_mean):
     lagged = params(folder, f"lag_{name}", changes, drop, table)
     late = model.Model(folder / f"lag_{name}", lagged, ron_mean).ramp(*RAMP)
     assert list(late) == [0] + list(range(255))
+
+
+def test_listed_slopes_lag_like_the_ramp(folder):
+    # Half an LSB a microsecond for 1.6 us moves each mid-code level 0.8 LSB
+    # against its slope, into the next code
+    lagged = params(folder, "list_lag", {"tau_loop_s": "1.6e-6"})
+    runner = model.Model(folder / "list_lag", lagged)
+    slopes = [0.5 * LSB / 1e-6] * len(LEVELS)
+    assert list(runner.dc(LEVELS, slopes=slopes)) == [code - 1 for code in MID_CODES]
+    assert list(runner.dc(LEVELS, slopes=[-slope for slope in slopes])) == [code + 1 for code in MID_CODES]
+    assert list(runner.dc(LEVELS)) == MID_CODES
+
+
+def test_bad_list_lines_stop_the_run(folder, ideal):
+    path = folder / "three_words.list"
+    path.write_text("0.5 1e3 2\n")
+    with pytest.raises(model.ModelError, match="exit 1"):
+        ideal.run("three_words", ["+stimulus=list", f"+list={path}"], 1)
+    assert "a level and a slope at most" in (folder / "ideal" / "three_words.log").read_text()
+    with pytest.raises(model.ModelError, match="2 slopes for 3 levels"):
+        ideal.dc([0.1, 0.2, 0.3], slopes=[0.0, 0.0])
 
 
 @pytest.mark.parametrize(

@@ -127,9 +127,9 @@ configurations (`signoff/surcap.toml`, the converter, and
     make check
 
 This is the test command that CI runs (`.ci/run`). The converter's
-configuration runs on all 8 cores, and the drawn core's starts on 6 of them
-when the converter's rows are done and only its planted faults, two
-simulations at a time, are left. The last clean-clone run (commit 60b8f83,
+configuration runs on every core that `nproc` reports, and the drawn core's
+starts on three quarters of them when the converter's rows are done and
+only its planted faults, two simulations at a time, are left. The last clean-clone run (commit 60b8f83,
 empty HOME, FLOW_HOME unset, nothing else running) ended with exit 0 after
 22.9 minutes of wall time and about 173 minutes of CPU time. A second one,
 of commit d13838a, which changes only documents and open-item text, ended
@@ -143,11 +143,14 @@ sweeps that are not part of CI, each recorded in `doc/`:
 | Target | What it runs | Record |
 |---|---|---|
 | `make ron-sweep` | switch on-resistance sweep at ss_cold | `doc/ron_sweep.rst` |
-| `make crossings` | loopgain, offset, decision and codes at eight crossings of the ranges, on 8 cores | `doc/crossings.rst` |
+| `make crossings` | loopgain, offset, decision and codes at eight crossings of the ranges, on every core | `doc/crossings.rst` |
 | `make codes-mismatch` | codes with 5 fixed-seed mismatch samples at ss_cold | `doc/codes_mismatch.rst` |
 | `make powerup` | the whole converter from a cold start at tt, ss_cold and ff_hot, eight conversions of one mid-code input | `doc/powerup.rst` |
 | `make offset-history` | the offset bench after four full-scale conversions, beside the plain offset bench, at tt and ff_hot | `doc/vcml_history.rst` |
-| `make transitions` | the transitions at the major carries, bisected on the whole converter at tt | `doc/transitions.rst` |
+| `make transitions` | 14 transitions at the major carries, bisected on the whole converter at tt and ss_cold | `doc/transitions.rst` |
+| `make model-transitions` | the same transitions in the model at tt and ss_cold, beside the last `make transitions` | `doc/transitions.rst` |
+| `make sine` | 32 samples of a coherent sine on the whole converter and in the model at tt, ss_cold and ff_hot, sine fit and aperture delay | `doc/sine.rst` |
+| `make unit-mismatch` | the model at ss_cold with the array's unit sigma swept from 0.41 to 4 %, 20 arrays a sigma | `doc/unit_mismatch.rst` |
 | `make model-ramp` | the model bench at ss_cold, then a slow ramp of 21,000 conversions in the model, DNL and INL | `doc/model_linearity.png`, `doc/datasheet.rst` |
 
 `make flow` runs `sar_ctrl` through the stock OpenROAD flow and prints its
