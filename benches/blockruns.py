@@ -27,6 +27,15 @@ LOOP_RAMP_V_PER_S = 0.4e6
 LOOP_LOW_V = 0.3
 LOOP_HIGH_V = 0.7
 
+# The comparator fixture and the cells around it
+FIXTURE_INCLUDES = """.include benches/comp_fixture.sp
+.include design/spice/comp_core.sp
+.include design/spice/ctlgen.sp
+.include design/spice/drivers.sp
+.include design/spice/vcmhold.sp
+.include design/spice/cdac.sp
+"""
+
 FIGURE = re.compile(r"^(?:[a-z]+[0-9]*\.)?([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -166,13 +175,7 @@ print {names} c_dummy_ff
 
 def top_deck(env):
     text = f"""surcap model: top-plate capacitance besides the array
-.include benches/comp_fixture.sp
-.include design/spice/comp_core.sp
-.include design/spice/ctlgen.sp
-.include design/spice/drivers.sp
-.include design/spice/vcmhold.sp
-.include design/spice/cdac.sp
-
+{FIXTURE_INCLUDES}
 * Converter state during the bit trials: az open, bottom plates on vss
 vsup vdd 0 {{vdd}}
 .include benches/ports.sp
@@ -215,13 +218,7 @@ def loop_deck(env):
     up, high = 600, 600 + ramp_ns
     down, low = high + 1000, high + 1000 + ramp_ns
     text = f"""surcap model: reset loop's lag, az closed, the bottom plates on a ramp
-.include benches/comp_fixture.sp
-.include design/spice/comp_core.sp
-.include design/spice/ctlgen.sp
-.include design/spice/drivers.sp
-.include design/spice/vcmhold.sp
-.include design/spice/cdac.sp
-
+{FIXTURE_INCLUDES}
 * Converter state while tracking: az closed, every bottom plate on vin
 vsup vdd 0 {{vdd}}
 .include benches/ports.sp

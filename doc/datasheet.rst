@@ -182,12 +182,16 @@ The run
 
 The table was written by ``doc/datasheet_table.py`` (``make datasheet``)
 from the ``values.csv`` files of both configurations in the run of
-``.ci/run`` on a clean clone of commit 60b8f83 on 2026-12-26, with an empty
+``.ci/run`` on a clean clone of commit 61d8a75 on 2026-12-26, with an empty
 HOME. That run ended with exit 0: SIGNOFF PASS for the converter and
 SIGNOFF OPEN for the comparator core, whose decision row is held on the
 schematic until the cells of its fixture are drawn. Later commits change
-only documents and open-item text. The stretch rows (noise and model SNDR)
-are missed at tt and ff_hot, and they gate nothing.
+only documents, open-item text and one bench script's layout, which writes
+the same decks. The stretch rows gate nothing. The model's SNDR misses its
+59 dB stretch goal at tt in mismatch sample 1 (58.75 dB, sample 2 59.04
+dB) and at ff_hot in both samples (58.20 and 58.35 dB), and meets it at
+ss_cold (59.24 and 59.34 dB). The noise estimate misses its 0.2 mV at tt
+(0.206 mV) and ff_hot (0.242 mV).
 
 Typical performance
 -------------------
@@ -253,14 +257,16 @@ reason. Those that bear on a user are the following.
   placed beside the analog cells.
 - The comparator noise estimate misses its 0.2 mV stretch goal at tt and
   ff_hot, and with it the model's SNDR misses its 59 dB stretch goal at tt
-  (first mismatch sample) and ff_hot. Both are goals beyond the
-  specification's limits.
+  (58.75 dB in mismatch sample 1) and at ff_hot (58.20 and 58.35 dB in
+  both samples). Both are goals beyond the specification's limits.
 - The eight crossings of the ranges convert every codes input exactly,
   with nominal devices only. No mismatch run has been made there
   (``doc/crossings.rst``).
 - The top plate stays inside the rails but comes closer to them than the
   0.2 V that the design aims at (189.8 mV at ss_cold in the codes run of
-  the table's CI run, 156.5 mV at ss, 1.98 V, -40 C).
+  the table's CI run, 156.5 mV at ss, 1.98 V, -40 C). Both come from races
+  between bottom plates as the switches change over
+  (``doc/failures/top_plate_races.rst``).
 - The analog benches run ``sar_ctrl`` as a logic model whose outputs move
   3.0 ns after the clock at every corner, the routed logic's slowest output
   at the slow corner (``doc/flow.rst``). The power bench runs the Yosys

@@ -484,9 +484,48 @@ Failing case
 Severity
   If the larger figure holds, the array's matching limits the linearity.
 Fix as built
-  None yet. Open, as ``array_unit_mismatch`` in ``signoff/pending``.
+  ``make unit-mismatch`` runs the model at ss_cold with the unit's sigma
+  as an input, 20 fixed-seed arrays a sigma (``doc/unit_mismatch.rst``),
+  and the datasheet states the sigma at which the SNDR limit is lost. A 2 x
+  2 um unit, the smallest that the kit's generator draws, was tried in a
+  copy of commit 0ec6620 on the transistor rows at tt and ss_cold, first
+  as a plain swap and then with the bias current doubled (bias N0 W = 10
+  um instead of 20 um). The array stays with the 1 x 1 um unit.
 Covered by
-  Nothing yet.
+  The sweep of 2026-12-26 (model of commit 0ec6620): every array meets 56
+  dB up to 2.5 % unit sigma (worst 56.36 dB, median 58.08 dB, worst INL
+  1.04 LSB at 2.5 %), and 4 of 20 miss it at 3 %. So the 1 x 1 um unit
+  keeps the row even on the older model's figure, with little to spare.
+  The copy's runs (``signoff sim`` of each row, one corner at a time,
+  comp_core extracted, 2026-12-26), tt / ss_cold:
+
+  ===============================  =====================  ==============  ==================
+  Row                              1 x 1 um (CI 60b8f83)  2 x 2 um, swap  2 x 2 um, bias x 2
+  ===============================  =====================  ==============  ==================
+  Model SNDR, sample 1 (dB)        58.81 / 59.24          59.35 / 59.13   59.89 / 59.52
+  Offset, abs mean + 3 sigma (mV)  0.240 / 0.168          0.207 / 0.109   0.217 / 0.141
+  Phase margin (deg)               91.3 / 90.8            93.6 / 93.6     97.0 / 97.1
+  Decision time, worst (ns)        15.94 / 21.17          14.96 / 18.40   13.63 / 16.66
+  Top-plate headroom (mV)          280.3 / 189.8          218.8 / -6.0    174.0 / 109.1
+  Codes error (LSB)                0 / 0                  35 / 88         0 / 4
+  Supply rejection (LSB)           0 / 0                  22 / 47         0 / 0
+  Power at tt (uW)                 113.0                  115.3           222.6
+  Array capacitance (pF)           2.71 / 3.54            9.47 / 11.51    9.47 / 11.51
+  Array area, 34 x 34 units (um2)  6,909                  13,717          13,717
+  ===============================  =====================  ==============  ==================
+
+  The area is a lower bound from the kit's MIM rules: each unit on its own
+  met3 plate, 1.2 um apart, the bottom plates routed below. As a plain
+  swap the 2 x 2 um array misses the codes, supply rejection and agreement
+  rows: at c0 and c1 fall the bottom plates kick the top plate by up to
+  0.9 V, and the preamplifier's 15 uA tail pulls 9.5 to 11.5 pF back too
+  slowly before az opens. With the bias doubled tt passes, but ss_cold
+  still reads 4 LSB off (the az switch, source on the top plate, nearly
+  off at ss and -40 C, limits the downward recovery), the noise row's
+  transient stops on a time-step error, and the power doubles. Making the
+  2 x 2 um unit work needs a wider auto-zero switch and its dummy in the
+  drawn core and a new vcmp hold, for a matching gain that the kit's
+  continuous model does not ask for.
 
 E6: logic outputs in the benches far earlier than the routed logic's
 --------------------------------------------------------------------

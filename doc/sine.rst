@@ -148,14 +148,11 @@ Results
 -------
 
 The run recorded here is ``make sine``, started on 2026-12-26 at
-03:50 UTC and finished at 04:09, on commit 0ec6620 with this work's
-changes uncommitted (``benches/sine.py``, ``benches/sine.sp``,
-``signoff/sine.toml``, ``mk/sine.mk``, the loop bench in
-``benches/blockruns.py``, ``tau_loop_s`` and the slope column in
-``rtl/surcap_model.sv``, ``rtl/model_top.sv`` and
-``surcap_meas/model.py``). The tree also held others' uncommitted edits to
-the transitions bench, the Makefile's CI lines and ``mk/model.mk``, which
-this bench does not read. comp_core was extracted from its layout
+03:50 UTC and finished at 04:09, on the circuit of commit 0ec6620 with
+the bench, the loop's block run and ``tau_loop_s`` in the working tree, as
+commit 61d8a75 holds them. The working tree also held edits to the
+transitions bench, the Makefile's CI lines and ``mk/model.mk``, which this
+bench does not read. comp_core was extracted from its layout
 (capacitance only), the other leaf cells were simulated from their
 schematics, and there were no mismatch samples. The machine carried other
 simulations at the same time. The transient figures are the transistors',
@@ -167,7 +164,9 @@ corner into ``build/sinework/v1``, the same day, before the block runs and
 the model comparison were added to the bench) gave the same codes and the
 same transient figures to every printed digit. After the run, the lag
 arithmetic and one log line in ``benches/blockruns.py`` were rewritten
-without a change of value, and a comment of the model was reworded.
+without a change of value, and a comment of the model was reworded. A
+model bench at tt on the rewritten tree gave the same tau_loop_s, 18.011
+ns.
 
 ==============================  ============  ============  ============
 Figure                          tt            ss_cold       ff_hot

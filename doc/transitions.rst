@@ -50,25 +50,25 @@ steps took 53 minutes with about ten other simulations on the machine's
 eight cores. The transistor errors are the middles of windows 1/64 LSB
 wide, so each is good to +-0.008 LSB.
 
-==========  =========  =========  =========  =========  =========  =========
-Transition  tt         tt         tt         ss_cold    ss_cold    ss_cold
-            circuit    model      difference circuit    model      difference
-==========  =========  =========  =========  =========  =========  =========
-15/16       -0.039     -0.059     +0.020     -0.039     -0.035     -0.004
-31/32       -0.039     -0.059     +0.020     -0.039     -0.035     -0.004
-63/64       -0.039     -0.059     +0.020     -0.039     -0.035     -0.004
-127/128     -0.055     -0.059     +0.004     -0.039     -0.035     -0.004
-255/256     -0.039     -0.059     +0.020     -0.023     -0.035     +0.012
-383/384     -0.039     -0.059     +0.020     -0.023     -0.035     +0.012
-510/511     -0.039     -0.059     +0.020     -0.023     -0.035     +0.012
-511/512     -0.039     -0.059     +0.020     -0.023     -0.035     +0.012
-639/640     -0.039     -0.059     +0.020     -0.023     -0.035     +0.012
-766/767     -0.039     -0.059     +0.020     -0.023     -0.035     +0.012
-767/768     -0.023     -0.059     +0.035     -0.008     -0.035     +0.027
-895/896     -0.023     -0.059     +0.035     -0.008     -0.035     +0.027
-959/960     -0.023     -0.059     +0.035     -0.008     -0.035     +0.027
-991/992     -0.023     -0.059     +0.035     -0.008     -0.035     +0.027
-==========  =========  =========  =========  =========  =========  =========
+==========  ===========  ========  ============  ===========  ========  ============
+Transition  tt           tt        tt            ss_cold      ss_cold   ss_cold
+            transistors  model     difference    transistors  model     difference
+==========  ===========  ========  ============  ===========  ========  ============
+15/16       -0.039       -0.059    +0.020        -0.039       -0.035    -0.004
+31/32       -0.039       -0.059    +0.020        -0.039       -0.035    -0.004
+63/64       -0.039       -0.059    +0.020        -0.039       -0.035    -0.004
+127/128     -0.055       -0.059    +0.004        -0.039       -0.035    -0.004
+255/256     -0.039       -0.059    +0.020        -0.023       -0.035    +0.012
+383/384     -0.039       -0.059    +0.020        -0.023       -0.035    +0.012
+510/511     -0.039       -0.059    +0.020        -0.023       -0.035    +0.012
+511/512     -0.039       -0.059    +0.020        -0.023       -0.035    +0.012
+639/640     -0.039       -0.059    +0.020        -0.023       -0.035    +0.012
+766/767     -0.039       -0.059    +0.020        -0.023       -0.035    +0.012
+767/768     -0.023       -0.059    +0.035        -0.008       -0.035    +0.027
+895/896     -0.023       -0.059    +0.035        -0.008       -0.035    +0.027
+959/960     -0.023       -0.059    +0.035        -0.008       -0.035    +0.027
+991/992     -0.023       -0.059    +0.035        -0.008       -0.035    +0.027
+==========  ===========  ========  ============  ===========  ========  ============
 
 All errors are in LSB. Every transistor transition lies within 0.055 LSB
 of ideal at both corners, and within 0.035 LSB of the model's. The model's

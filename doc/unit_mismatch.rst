@@ -61,6 +61,13 @@ A 2 x 2 um unit
 ---------------
 
 The 2 x 2 um unit is the smallest that the kit's generator draws. It has
-about 3.2 times the capacitance of the 1 x 1 um unit (about 11 pF for the
-array) and, by the area law, half the sigma. The comparison of both units
-on the transistor rows is in ``doc/design_review.rst`` (E5).
+about 3.3 times the capacitance of the 1 x 1 um unit (9.5 pF for the array
+at tt, 11.5 pF at ss_cold) and, by the area law, half the sigma. Tried in
+a copy on the transistor rows at tt and ss_cold, it misses the codes and
+supply rejection rows by up to 88 LSB as a plain swap, because the
+preamplifier's tail current cannot pull the larger top plate back from
+the input's kick before az opens. With twice the bias current it still
+misses codes by 4 LSB at ss_cold and draws twice the power. The array
+stays with the 1 x 1 um unit, which keeps the 56 dB row up to the older
+model's sigma. The figures of both units side by side are in
+``doc/design_review.rst`` (E5).

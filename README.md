@@ -45,7 +45,7 @@ The datasheet, `doc/datasheet.rst`, is the user's guide to the converter,
 with every figure over the corners. The table below is
 `build/signoff/surcap/spec/table.md` of the run of
 `signoff run signoff/surcap.toml` that `.ci/run` made on a clean clone of
-commit 60b8f83 on 2026-12-26 (empty HOME; exit 0, SIGNOFF PASS for surcap and SIGNOFF
+commit 61d8a75 on 2026-12-26 (empty HOME; exit 0, SIGNOFF PASS for surcap and SIGNOFF
 OPEN for comp_core).
 The comparator core is drawn (`design/layout/comp_core.tcl`) and every
 bench that holds it simulates its extraction (capacitance only); the
@@ -70,8 +70,8 @@ ff_hot, and the design's open items stand in `signoff/pending`.
 | Whole converter on transistors at typical, eight DC inputs from 5% to 95% of full scale | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Whole converter on transistors with the extracted comparator, eight DC inputs from 5% to 95% of full scale, no trim | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Least distance of the array top plate from either rail over every conversion of the codes run | at least 0 | 189.83 | mV | ss_cold | 189.83 | 319.85 | met on the schematic |
-| SNDR from the model, 0.9 full-scale sine, 4096 coherent samples | at least 56 | 58.24 | dB | ff_hot sample 1 | 58.24 | 59.51 | met on the schematic |
-| SNDR from the model, stretch | at least 59 | 58.24 | dB | ff_hot sample 1 | 58.24 | 59.51 | missed on the schematic (stretch) |
+| SNDR from the model, 0.9 full-scale sine, 4096 coherent samples | at least 56 | 58.204 | dB | ff_hot sample 1 | 58.204 | 59.343 | met on the schematic |
+| SNDR from the model, stretch | at least 59 | 58.204 | dB | ff_hot sample 1 | 58.204 | 59.343 | missed on the schematic (stretch) |
 | A 0.5 mV residue that follows a full-scale opposite decision resolves, extracted, both signs, each mismatch sample | at most 60 | 21.166 | ns | ss_cold sample 3 | 9.6518 | 21.166 | met on the schematic |
 | Comparator offset after auto-zero, no trim, extracted, loaded by the top-plate capacitance: \|mean\| + 3 sigma | at least -1, at most 1 | -0.422 | mV | ff_hot, 3sigma of 20 samples | -0.422 | 0.214 | met on the schematic |
 | SAR control, worst setup slack over the slow and fast corners | at least 0 | 2.7494 | ns | tt | 2.7494 | 2.7494 | met |
@@ -100,7 +100,10 @@ The model and its agreement with the transistors are described in
 `doc/model.rst`, and the logic's place and route in `doc/flow.rst`.
 
 Records of runs outside CI, each with its run: `doc/crossings.rst` (eight
-crossings of the ranges), `doc/codes_mismatch.rst`, `doc/transitions.rst`,
+crossings of the ranges), `doc/codes_mismatch.rst`, `doc/transitions.rst`
+(the transitions at the major carries, transistors beside the model),
+`doc/sine.rst` (the aperture delay), `doc/unit_mismatch.rst` (the array's
+unit sigma in the model),
 `doc/noise_estimate.rst`, `doc/ron_sweep.rst`, `doc/comp_core_layout.rst`,
 `doc/powerup.rst` (a cold start at three corners) and
 `doc/vcml_history.rst` (the offset after full-scale conversions).
@@ -129,12 +132,11 @@ configurations (`signoff/surcap.toml`, the converter, and
 This is the test command that CI runs (`.ci/run`). The converter's
 configuration runs on every core that `nproc` reports, and the drawn core's
 starts on three quarters of them when the converter's rows are done and
-only its planted faults, two simulations at a time, are left. The last clean-clone run (commit 60b8f83,
-empty HOME, FLOW_HOME unset, nothing else running) ended with exit 0 after
-22.9 minutes of wall time and about 173 minutes of CPU time. A second one,
-of commit d13838a, which changes only documents and open-item text, ended
-with exit 0 after 22.1 minutes and wrote the same values.csv files.
-[CI time](#ci-time) says where it goes.
+only its planted faults, two simulations at a time, are left. The last clean-clone run (commit 61d8a75,
+empty HOME, FLOW_HOME unset, on 8 cores with one or two other simulations
+beside it for its first minutes) ended with exit 0 after 24.9 minutes of
+wall time and about 188 minutes of CPU time. [CI time](#ci-time) says where
+it goes.
 
 `make layout` draws the comparator core in Magic and checks its DRC
 (`doc/comp_core_layout.rst`); `make all` does it too. These targets run long
@@ -158,31 +160,34 @@ slack and routing figures, as the `flow` bench of CI does.
 
 ## CI time
 
-The runs of the clean-clone CI run of commit 60b8f83. Each run is one
+The runs of the clean-clone CI run of commit 61d8a75. Each run is one
 ngspice thread, so its time, from its command file to the last file of its
 folder, is also its CPU time. 8 to 10 simulations shared the 8 cores.
 
 | Configuration and bench | Runs | CPU minutes | Longest run (minutes) |
 |---|---|---|---|
-| surcap psrr | 3 | 29.4 | 10.5 |
-| surcap offset | 60 | 23.3 | 0.5 |
-| surcap decision | 15 | 22.7 | 1.7 |
-| surcap agreement (block runs and a codes run) | 3 | 18.7 | 6.5 |
-| surcap codes | 3 | 16.2 | 5.9 |
-| surcap power | 1 | 10.9 | 10.9 |
-| surcap model | 6 | 4.8 | 0.9 |
-| surcap flow, noise, loopgain, sar_bench, reset_test | 9 | 1.7 | 1.3 |
-| surcap faults: equalize_phase (decision) | 15 | 9.4 | 0.9 |
-| surcap faults: cdac_bit_order (model), small_az_switch, early_strobe | 10 | 7.0 | 1.4 |
-| comp_core decision | 15 | 28.6 | 2.4 |
-| All | | 173 | |
+| surcap psrr | 3 | 30.4 | 10.4 |
+| surcap decision | 15 | 22.4 | 1.6 |
+| surcap offset | 60 | 22.0 | 0.5 |
+| surcap agreement (block runs and a codes run) | 3 | 19.9 | 6.8 |
+| surcap codes | 3 | 16.5 | 6.1 |
+| surcap power | 1 | 11.4 | 11.4 |
+| surcap model | 6 | 6.2 | 1.2 |
+| surcap flow, noise, loopgain, sar_bench, reset_test | 9 | 1.8 | 1.4 |
+| surcap faults: equalize_phase (decision) | 15 | 11.3 | 1.1 |
+| surcap faults: cdac_bit_order (model), small_az_switch, early_strobe | 10 | 10.2 | 2.0 |
+| comp_core decision | 15 | 36.4 | 2.9 |
+| All | | 188 | |
 
 The build and the Python tests took about 10 s, the converter's rows
-ended 17.1 minutes after the start, and its planted faults took 4.9 minutes
-more, while the drawn core's decision runs took the other 6 cores from
-17.3 to 22.8 minutes. The run of commit d1a4e4a took 35.1 minutes and
-268 CPU minutes for the same rows, samples and faults. Most of the
-difference is the damped vdd decoupling below, a change of the circuit.
+ended 17.4 minutes after the start, and its planted faults took 5.9 minutes
+more, while the drawn core's decision runs took the other 6 cores. Against
+the run of commit 60b8f83 (22.9 minutes, 173 CPU minutes), the model and
+agreement benches each run one more block run, the reset loop's lag
+(`doc/model.rst`), and the machine carried a little more load. The run of
+commit d1a4e4a took 35.1 minutes and 268 CPU minutes for the same rows,
+samples and faults. Most of that difference is the damped vdd decoupling
+below, a change of the circuit.
 
 ### Damped supply decoupling
 
