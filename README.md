@@ -283,6 +283,14 @@ times are not compared here.
 - A search of the offset bench that starts from where the preamplifier's
   output crosses zero landed 3.5 grid steps from the trip at tt and saved
   no run.
+- A 2 x 2 um array unit, run in a copy on the transistor rows at tt and
+  ss_cold, missed the codes row by up to 88 LSB, and by 4 LSB at ss_cold
+  with twice the bias current and twice the power (`doc/design_review.rst`
+  E5). The array keeps the 1 x 1 um unit.
+- Poly resistors in the bottom-plate switch's vref and vss paths moved the
+  top plate's low-side margin at ss, 1.98 V, -40 C from 156.5 mV to 296 and
+  356 mV, but its high-side margin at ss_cold from 189.8 mV to 140 and
+  176 mV (`doc/failures/top_plate_races.rst`).
 
 ## Files
 
@@ -296,6 +304,6 @@ times are not compared here.
 | `flow/` | the OpenROAD flow configuration, SDC and scripts for `sar_ctrl` |
 | `synth/` | Yosys script and the converter from its netlist to kit-cell SPICE |
 | `benches/` | ngspice decks of every row, and the model and agreement benches (`model.py`, `agreement.py`, with the block runs in `blockruns.py`) |
-| `surcap_meas/` | code extraction, spectrum and SNDR, the model runner and DNL/INL, with tests in `tests/` |
-| `signoff/` | the sign-off configurations (surcap, comp_core, and crossings, transitions, ron_sweep, powerup and offset_history for the make targets), the locked limits and the open items |
+| `surcap_meas/` | code extraction, spectrum and SNDR, sine fits, the model runner and DNL/INL, with tests in `tests/` |
+| `signoff/` | the sign-off configurations (surcap, comp_core, and crossings, transitions, sine, ron_sweep, powerup and offset_history for the make targets), the locked limits and the open items |
 | `doc/` | the datasheet (`datasheet.rst`), design review, layout, noise estimate, sweeps, the plot scripts and a note on each design failure in `doc/failures/` |
