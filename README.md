@@ -135,7 +135,10 @@ starts on three quarters of them when the converter's rows are done and
 only its planted faults, two simulations at a time, are left. The last clean-clone run (commit 61d8a75,
 empty HOME, FLOW_HOME unset, on 8 cores with one or two other simulations
 beside it for its first minutes) ended with exit 0 after 24.9 minutes of
-wall time and about 188 minutes of CPU time. [CI time](#ci-time) says where
+wall time and about 188 minutes of CPU time. A second one, of commit
+243c5a8, which changes documents, open-item text and the layout of one
+bench script that writes the same decks, ended with exit 0 after 26.8
+minutes and wrote the same values.csv files. [CI time](#ci-time) says where
 it goes.
 
 `make layout` draws the comparator core in Magic and checks its DRC
