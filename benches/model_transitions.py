@@ -13,21 +13,11 @@ from surcap_meas import model  # noqa: E402
 TRANSITIONS = [16, 32, 64, 128, 256, 384, 511, 512, 640, 767, 768, 896, 960, 992]
 WINDOW_LSB = 2.0
 STEPS_A_LSB = 128
-NOISE = ("noise_sampled_v", "noise_decision_v", "noise_input_v")
 TRANSISTOR_ERROR = re.compile(r"^err_(\d+)_lsb = ([-+0-9.]+)$")
 
 
 def log(text):
     print(f"model_transitions: {text}", file=sys.stderr, flush=True)
-
-
-def quiet_params(source, path):
-    """Copy a parameter file with the noise terms set to zero."""
-    out = []
-    for line in Path(source).read_text().splitlines():
-        words = line.split("#", 1)[0].split()
-        out.append(f"{words[0]} 0" if words and words[0] in NOISE else line)
-    Path(path).write_text("\n".join(out) + "\n")
 
 
 def transistor_errors(path):
@@ -52,8 +42,8 @@ def main():
     build = Path(args.build)
     build.mkdir(parents=True, exist_ok=True)
     params = build / "params_quiet.txt"
-    quiet_params(args.params, params)
-    lsb = model.read_parameter(params, "vref") / 1024
+    model.replace_parameters(args.params, params, {name: 0.0 for name in model.NOISE_TERMS})
+    lsb = model.read_parameter(params, "vref") / model.FULL_SCALE
     offsets = np.arange(-WINDOW_LSB * STEPS_A_LSB, WINDOW_LSB * STEPS_A_LSB + 1) / STEPS_A_LSB
     levels = [(code + offset) * lsb for code in TRANSITIONS for offset in offsets]
     log(f"{len(levels)} levels, {len(offsets)} a transition, 1/{STEPS_A_LSB} LSB apart")

@@ -29,9 +29,6 @@ FIRST_PHASE = 2 * math.pi * 0.3 / RECORD
 # The recorded source must match its formula this closely at every instant
 SOURCE_TOLERANCE_LSB = 0.01
 
-NOISE_TERMS = ("noise_sampled_v", "noise_decision_v", "noise_input_v")
-
-
 def source_phase(frequency):
     """The source's phase at t = 0, in radians."""
     return sinefit.wrap(FIRST_PHASE - 2 * math.pi * frequency * FIRST_SAMPLE_S)
@@ -66,7 +63,7 @@ def write_model_params(env):
     are zeroed to match the transistor codes.
     """
     params, table, extras = blockruns.measure(env)
-    for name in NOISE_TERMS:
+    for name in model_run.NOISE_TERMS:
         params[name] = 0.0
     lagged = env["dir"] / "params.txt"
     plain = env["dir"] / "params_no_loop.txt"

@@ -18,17 +18,10 @@ COUNT = 4096
 AMPLITUDE = 0.45
 CENTER = 0.5
 ROW_DB = 56.0
-RAMP_HITS = 20
-RAMP_OVERRANGE = 2
-RAMP_MARGIN = 440
 
 
 def log(text):
     print(f"unit_mismatch: {text}", file=sys.stderr, flush=True)
-
-
-def read_lines(path):
-    return Path(path).read_text().splitlines()
 
 
 def draw_array(nominal, sigma, rng):
@@ -45,35 +38,19 @@ def draw_array(nominal, sigma, rng):
     return drawn
 
 
-def write_params(lines, values, path, note):
-    out = [f"# {note}"]
-    for line in lines:
-        words = line.split("#", 1)[0].split()
-        if words and words[0] in values:
-            out.append(f"{words[0]} {values[words[0]]:.9g}")
-        elif words and words[0] == "seed":
-            out.append(f"seed {values.get('seed', words[1])}")
-        else:
-            out.append(line)
-    Path(path).write_text("\n".join(out) + "\n")
-
-
-def run_case(params_lines, nominal, sigma, array, folder, ramp):
+def run_case(source, nominal, sigma, array, folder, ramp):
     rng = np.random.default_rng([int(round(sigma * 1e5)), array])
     values = draw_array(nominal, sigma, rng)
     values["seed"] = 1000 + array
     folder.mkdir(parents=True, exist_ok=True)
     params = folder / "params.txt"
-    write_params(params_lines, values, params, f"unit sigma {sigma:.4f}, array {array}")
+    model.replace_parameters(source, params, values, f"unit sigma {sigma:.4f}, array {array}")
 
     converter = model.Model(folder, params)
     sndr = min(converter.sine(signal_bin, COUNT, AMPLITUDE, CENTER).sndr_db for signal_bin in (LOW_BIN, HIGH_BIN))
     result = {"sigma": sigma, "array": array, "sndr_db": sndr}
     if ramp:
-        vref = nominal["vref"]
-        lsb = vref / linearity.FULL_SCALE
-        count = RAMP_HITS * (linearity.FULL_SCALE + 2 * RAMP_OVERRANGE) + RAMP_MARGIN
-        codes = converter.ramp(count, -RAMP_OVERRANGE * lsb, vref + RAMP_OVERRANGE * lsb)
+        codes = converter.ramp(*linearity.ramp_span(nominal["vref"]))
         found = linearity.ramp_linearity(codes)
         result["dnl"] = max(abs(found.dnl_min), abs(found.dnl_max))
         result["inl"] = max(abs(found.inl_min), abs(found.inl_max))
@@ -93,7 +70,6 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
 
-    lines = read_lines(args.params)
     nominal = {name: model.read_parameter(args.params, name)
                for name in ["vref", "c_dummy", *(f"c_bit{bit}" for bit in range(BITS))]}
     build = Path(args.build)
@@ -102,7 +78,7 @@ def main():
     cases = [(sigma / 100, array) for sigma in args.sigma for array in range(1, args.arrays + 1)]
     log(f"{len(cases)} arrays from {args.params}, {args.jobs} at a time")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        jobs = [pool.submit(run_case, lines, nominal, sigma, array,
+        jobs = [pool.submit(run_case, args.params, nominal, sigma, array,
                             build / f"sigma{100 * sigma:.2f}" / f"array{array}", array <= args.ramps)
                 for sigma, array in cases]
         results = [job.result() for job in jobs]

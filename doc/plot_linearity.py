@@ -12,10 +12,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from surcap_meas import linearity, model  # noqa: E402
 
-HITS = 20
-OVERRANGE = 2
-MARGIN = 440
-
 
 def main():
     parser = argparse.ArgumentParser(description="Convert a slow ramp with the model and plot DNL and INL.")
@@ -26,11 +22,7 @@ def main():
 
     try:
         # Run the ramp from 2 LSB below 0 to 2 LSB above vref
-        vref = model.read_parameter(args.params, "vref")
-        lsb = vref / linearity.FULL_SCALE
-        start = -OVERRANGE * lsb
-        stop = vref + OVERRANGE * lsb
-        count = HITS * (linearity.FULL_SCALE + 2 * OVERRANGE) + MARGIN
+        count, start, stop = linearity.ramp_span(model.read_parameter(args.params, "vref"))
         print(f"plot_linearity: ramp of {count} conversions from {start:.6f} to {stop:.6f} V")
         codes = model.Model(args.build, args.params).ramp(count, start, stop)
         result = linearity.ramp_linearity(codes)

@@ -7,6 +7,11 @@ import numpy as np
 FULL_SCALE = 1024
 MIN_HITS = 16
 
+# Slow ramp for the histogram: about 20 hits a code, 2 LSB past each end
+RAMP_HITS = 20
+RAMP_OVERRANGE = 2
+RAMP_MARGIN = 440
+
 
 class LinearityError(ValueError):
     pass
@@ -46,6 +51,13 @@ class Linearity:
     @property
     def inl_min(self):
         return float(np.nanmin(self.inl))
+
+
+def ramp_span(vref, full_scale=FULL_SCALE):
+    """Conversions, start and stop of a slow ramp that overdrives both ends."""
+    lsb = vref / full_scale
+    count = RAMP_HITS * (full_scale + 2 * RAMP_OVERRANGE) + RAMP_MARGIN
+    return count, -RAMP_OVERRANGE * lsb, vref + RAMP_OVERRANGE * lsb
 
 
 def histogram(codes, full_scale=FULL_SCALE):

@@ -13,6 +13,9 @@ from surcap_meas import spectrum
 
 FULL_SCALE = 1024
 
+# Terms that a transient on the transistors has no counterpart for
+NOISE_TERMS = ("noise_sampled_v", "noise_decision_v", "noise_input_v")
+
 # vvp can report a runtime error and still exit 0
 RUNTIME_ERROR = re.compile(r"^(VVP ERROR|ERROR:|FATAL|%\S+ error)")
 ROOT = Path(__file__).resolve().parents[1]
@@ -186,6 +189,26 @@ def read_parameter(path, name):
         return float(values[0])
     except ValueError:
         raise ModelError(f"{path}: {name} {values[0]!r} is not a number") from None
+
+
+def replace_parameters(source, path, values, note=None):
+    """Copy a parameter file with the named plain values replaced.
+
+    A name that the source does not give is an error, so that a value is
+    never silently left at the source's.
+    """
+    lines = [] if note is None else [f"# {note}"]
+    replaced = set()
+    for line in Path(source).read_text().splitlines():
+        words = line.split("#", 1)[0].split()
+        if words and words[0] in values:
+            line = f"{words[0]} {values[words[0]]:.9g}"
+            replaced.add(words[0])
+        lines.append(line)
+    missing = sorted(set(values) - replaced)
+    if missing:
+        raise ModelError(f"{source} gives no {', '.join(missing)}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read_levels(path):

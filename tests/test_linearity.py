@@ -90,3 +90,9 @@ def test_too_few_hits_fail():
 def test_bad_codes_fail(codes, message):
     with pytest.raises(linearity.LinearityError, match=message):
         linearity.ramp_linearity(codes)
+
+
+def test_ramp_span_overdrives_both_ends():
+    count, start, stop = linearity.ramp_span(1.0)
+    assert start < 0 < 1.0 < stop
+    assert count / (linearity.FULL_SCALE * (stop - start)) >= linearity.MIN_HITS

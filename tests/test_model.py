@@ -169,3 +169,17 @@ def test_cli_fails_on_a_bad_run(folder, capsys):
     status = model.main(["--build", str(folder / "cli"), "--params", str(path), "dc", "0.5"])
     assert status != 0
     assert "=" not in capsys.readouterr().out
+
+
+def test_replaced_parameters_keep_the_rest(folder):
+    path = folder / "replaced.txt"
+    model.replace_parameters(IDEAL, path, {"offset_v": 1e-3, "seed": 7}, "two values replaced")
+    assert path.read_text().splitlines()[0] == "# two values replaced"
+    assert model.read_parameter(path, "offset_v") == 1e-3
+    assert model.read_parameter(path, "seed") == 7
+    assert model.read_parameter(path, "c_bit9") == model.read_parameter(IDEAL, "c_bit9")
+
+
+def test_replacing_an_absent_parameter_fails(folder):
+    with pytest.raises(model.ModelError, match="gives no nothing_v"):
+        model.replace_parameters(IDEAL, folder / "absent.txt", {"nothing_v": 0.0})
