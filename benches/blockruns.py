@@ -157,7 +157,7 @@ def array_deck(env):
 * Drive the top plate and read each bottom plate's current
 vtop top 0 dc 0 ac 1
 {sources}
-xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd cdac
+xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 cdac
 
 .control
 set num_threads=1

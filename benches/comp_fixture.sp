@@ -17,7 +17,7 @@ xcore vdd vss top top vcmp vcml lclk azb azd eqb vbn vbp vcasp vcasn latp latn c
 xsr1 latn comp_b vss vss vdd vdd comp sky130_fd_sc_hd__nand2_1
 xsr2 latp comp vss vss vdd vdd comp_b sky130_fd_sc_hd__nand2_1
 
-xdac top bhi blo blo blo blo blo blo blo blo blo blo cdac
+xdac top bhi blo blo blo blo blo blo blo blo blo blo vss cdac
 
 * Track and bit drive as in the converter, one bit drive for each unit switch
 * The fixture has one group, so its peer is tied ready.

@@ -50,7 +50,7 @@ xslo_5 vdd 0 vin vref blo trk trkb refb zero bpsw
 xslo_6 vdd 0 vin vref blo trk trkb refb zero bpsw
 xslo_7 vdd 0 vin vref blo trk trkb refb zero bpsw
 vref_src vref 0 {vref}
-xdac top b9 blo blo blo blo blo blo blo blo blo blo cdac
+xdac top b9 blo blo blo blo blo blo blo blo blo blo 0 cdac
 cw_top top 0 30f
 
 * Core with the probe in the loop

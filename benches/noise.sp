@@ -49,7 +49,7 @@ xslo_5 vdd 0 vin vref blo trk trkb refb zero bpsw
 xslo_6 vdd 0 vin vref blo trk trkb refb zero bpsw
 xslo_7 vdd 0 vin vref blo trk trkb refb zero bpsw
 vref_src vref 0 {vref}
-xdac top b9 blo blo blo blo blo blo blo blo blo blo cdac
+xdac top b9 blo blo blo blo blo blo blo blo blo blo 0 cdac
 cw_top top 0 30f
 
 * The probe is a source in series with the preamp's inverting gate, so the

@@ -26,7 +26,7 @@ xsr1 latn comp_b vss vss vdd vdd comp sky130_fd_sc_hd__nand2_1
 xsr2 latp comp vss vss vdd vdd comp_b sky130_fd_sc_hd__nand2_1
 
 * Capacitor array
-xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd cdac
+xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vss cdac
 
 * Track drive: bits 8 to 0 and the dummy, then the MSB
 * Each group's vref and vss switches also wait for the other group's ready.
