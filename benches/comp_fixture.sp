@@ -72,9 +72,11 @@ xdvref1 vss vref vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4
 xdvref2 vss vref vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
 
 * Estimated wire loads
-cw_top top vss 30f
-cw_bhi bhi vss 25f
-cw_blo blo vss 40f
+* Routes between the drawn blocks, as in the converter: blo joins the
+* routes of bits 8 to 0 and the dummy.
+cw_top top vss 5f
+cw_bhi bhi vss 10f
+cw_blo blo vss 26f
 cw_vin vin vss 60f
 cw_vref vref vss 60f
 cw_gate_n gate_n vss 60f

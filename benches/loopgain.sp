@@ -51,7 +51,8 @@ xslo_6 vdd 0 vin vref blo trk trkb refb zero bpsw
 xslo_7 vdd 0 vin vref blo trk trkb refb zero bpsw
 vref_src vref 0 {vref}
 xdac top b9 blo blo blo blo blo blo blo blo blo blo 0 cdac
-cw_top top 0 30f
+* Route from the array to comp_core
+cw_top top 0 5f
 
 * Core with the probe in the loop
 vprobe top inn dc 0 ac 1

@@ -50,7 +50,8 @@ xslo_6 vdd 0 vin vref blo trk trkb refb zero bpsw
 xslo_7 vdd 0 vin vref blo trk trkb refb zero bpsw
 vref_src vref 0 {vref}
 xdac top b9 blo blo blo blo blo blo blo blo blo blo 0 cdac
-cw_top top 0 30f
+* Route from the array to comp_core
+cw_top top 0 5f
 
 * The probe is a source in series with the preamp's inverting gate, so the
 * .ac run reads the loop's transfer of gate-referred noise to the array.

@@ -20,7 +20,7 @@ You build the layout and the LVS netlist with::
     make layout
 
 which runs the script in batch Magic, writes ``build/layout/comp_core.gds``
-and ``build/layout/magic.log``, and fails unless Magic's full DRC reports no
+and ``build/layout/comp_core_magic.log``, and fails unless Magic's full DRC reports no
 error. ``build/layout/comp_core.spice`` is ``design/spice/comp_core.sp``
 followed by the five leaf netlists from ``build/xschem``, concatenated as
 they are. ``make layout-png`` redraws the picture above with

@@ -1,29 +1,44 @@
-# Comparator core layout
+# Analog leaf layouts
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := preamp strongarm azsw eqsw refcopy
+LAYOUT_CELLS := comp_core bias bpsw azsw cdac
 
-.PHONY: layout layout-png
+# Plot widths in pixels
+PNG_WIDTH_comp_core := 560
+PNG_WIDTH_bias := 400
+PNG_WIDTH_bpsw := 200
+PNG_WIDTH_azsw := 200
+PNG_WIDTH_cdac := 560
 
-# Magic exits 0 even when the script fails, so the log decides
-layout: build/layout/comp_core.spice
+.PHONY: layout layout-png $(LAYOUT_CELLS:%=layout-%)
+
+layout: $(LAYOUT_CELLS:%=layout-%)
+
+# Draw one cell; Magic exits 0 even when the script fails, so the log decides
+$(LAYOUT_CELLS:%=layout-%): layout-%:
 	@mkdir -p build/layout
-	rm -f build/layout/comp_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) design/layout/comp_core.tcl > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
-	@grep '^comp_core:' build/layout/magic.log
-	@grep -q '^comp_core: Magic DRC (full) reports 0 errors' build/layout/magic.log \
-	  || { grep -i error build/layout/magic.log; echo "comp_core: layout failed, see build/layout/magic.log"; exit 1; }
+	rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) design/layout/$*.tcl > build/layout/$*_magic.log 2>&1 \
+	  || { tail -20 build/layout/$*_magic.log; exit 1; }
+	@grep '^$*:' build/layout/$*_magic.log
+	@grep -q '^$*: Magic DRC (full) reports 0 errors' build/layout/$*_magic.log \
+	  || { grep -i error build/layout/$*_magic.log; echo "$*: layout failed, see build/layout/$*_magic.log"; exit 1; }
+
+layout-comp_core: build/layout/comp_core.spice
 
 # Schematic for LVS: the core's SPICE level followed by its leaf netlists
 build/layout/comp_core.spice: design/spice/comp_core.sp $(CORE_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-layout-png: build/layout/comp_core.gds
-	$(PYTHON_EXE) doc/plot_layout.py $< doc/comp_core_layout.png
+# Plot every layout
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
 
-build/layout/comp_core.gds:
-	$(MAKE) layout
+$(LAYOUT_CELLS:%=doc/%_layout.png): doc/%_layout.png: build/layout/%.gds
+	$(PYTHON_EXE) doc/plot_layout.py $< $@ $(PNG_WIDTH_$*)
+
+$(LAYOUT_CELLS:%=build/layout/%.gds): build/layout/%.gds:
+	$(MAKE) layout-$*

@@ -103,18 +103,21 @@ xdvref1 vss vref vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4
 xdvref2 vss vref vss vss sky130_fd_pr__nfet_01v8 L=8 W=200 nf=10 ad=14.5 as=17.4 pd=211.6 ps=253.9
 
 * Estimated wire loads
-cw_top top vss 30f
-cw_b9 b9 vss 25f
-cw_b8 b8 vss 15f
-cw_b7 b7 vss 10f
-cw_b6 b6 vss 8f
-cw_b5 b5 vss 6f
-cw_b4 b4 vss 5f
-cw_b3 b3 vss 5f
-cw_b2 b2 vss 5f
-cw_b1 b1 vss 5f
-cw_b0 b0 vss 5f
-cw_bd bd vss 5f
+* The array, the switches and comp_core are drawn and extracted, so these
+* are the routes between them: top from the array's edge to comp_core, and
+* each bit from its port at the array's bottom edge along its switches.
+cw_top top vss 5f
+cw_b9 b9 vss 10f
+cw_b8 b8 vss 5f
+cw_b7 b7 vss 3f
+cw_b6 b6 vss 2f
+cw_b5 b5 vss 2f
+cw_b4 b4 vss 2f
+cw_b3 b3 vss 2f
+cw_b2 b2 vss 2f
+cw_b1 b1 vss 2f
+cw_b0 b0 vss 2f
+cw_bd bd vss 2f
 cw_vin vin vss 60f
 cw_vref vref vss 60f
 cw_vcmp vcmp vss 10f
