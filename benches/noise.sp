@@ -132,8 +132,9 @@ setplot previous
 set closed = $curplot
 
 * Check that every poly resistor makes noise
+* The bias filter is the extraction's four segments (X1, X14, X16, X17).
 setplot $closed_totals
-foreach poly xbias.xr1 xvcm.xrcmp xvcm.xrcml
+foreach poly xbias.x1 xbias.x14 xbias.x16 xbias.x17 xvcm.xrcmp xvcm.xrcml
   let poly_noise = "onoise_total_r.{$poly}.x0.rbody"
   echo "poly resistor $poly: $&poly_noise V rms on the array"
   if poly_noise le 0
@@ -149,12 +150,14 @@ setplot $closed
 let f = frequency
 let n = length(f)
 let df = f[1,n-1] - f[0,n-2]
+* Every device of the extracted bpsw belongs to the network. The names are
+* the extraction's (X0 to X8 in drawn order), so a redrawn switch or a
+* schematic run voids the run here rather than leaving a device out.
 let s_net = onoise_rin^2
 foreach sw xs9_0 xs9_1 xs9_2 xs9_3 xs9_4 xs9_5 xs9_6 xs9_7 xslo_0 xslo_1 xslo_2 xslo_3 xslo_4 xslo_5 xslo_6 xslo_7
-  let s_net = s_net + "onoise.m.{$sw}.xm1.msky130_fd_pr__nfet_01v8_lvt"^2
-  let s_net = s_net + "onoise.m.{$sw}.xm2.msky130_fd_pr__pfet_01v8_lvt"^2
-  let s_net = s_net + "onoise.m.{$sw}.xm3.msky130_fd_pr__pfet_01v8_lvt"^2
-  let s_net = s_net + "onoise.m.{$sw}.xm4.msky130_fd_pr__nfet_01v8"^2
+  foreach device x0.msky130_fd_pr__nfet_01v8_lvt x1.msky130_fd_pr__pfet_01v8_lvt x2.msky130_fd_pr__pfet_01v8_lvt x3.msky130_fd_pr__pfet_01v8_lvt x4.msky130_fd_pr__nfet_01v8 x5.msky130_fd_pr__nfet_01v8_lvt x6.msky130_fd_pr__pfet_01v8_lvt x7.msky130_fd_pr__pfet_01v8_lvt x8.msky130_fd_pr__pfet_01v8_lvt
+    let s_net = s_net + "onoise.m.{$sw}.{$device}"^2
+  end
 end
 let s_comp = onoise_spectrum^2 - s_net
 

@@ -1,4 +1,4 @@
-"""Plot the comparator core layout to a PNG."""
+"""Plot a layout to a PNG."""
 
 import os
 import sys
@@ -16,6 +16,14 @@ LAYERS = {
     "met3": (70, 20, "#008080", 1),
     "via1": (68, 44, "#000000", 0),
     "via2": (69, 44, "#000000", 0),
+    "capm": (89, 44, "#e6194b", 0),
+    "met4": (71, 20, "#911eb4", 0),
+    "via3": (70, 44, "#000000", 0),
+    # Label layers last, so that the port names are drawn over the metal
+    "met1.label": (68, 5, "#000000", 0),
+    "met2.label": (69, 5, "#000000", 0),
+    "met3.label": (70, 5, "#000000", 0),
+    "met4.label": (71, 5, "#000000", 0),
 }
 
 
@@ -41,10 +49,12 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("default-text-size", "0.6")
-    view.zoom_fit()
 
-    # Size the picture to the cell's aspect ratio
-    box = view.active_cellview().cell.dbbox()
+    # Frame the cell with a margin that keeps port labels at its edge in view
+    box = view.active_cellview().cell.dbbox().enlarged(2.5, 1.0)
+    view.zoom_box(box)
+
+    # Size the picture to the framed aspect ratio
     height = int(width * box.height() / box.width())
     os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
     view.save_image(png, width, height)

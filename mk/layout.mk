@@ -11,7 +11,7 @@ PNG_WIDTH_comp_core := 560
 PNG_WIDTH_bias := 400
 PNG_WIDTH_bpsw := 200
 PNG_WIDTH_azsw := 200
-PNG_WIDTH_cdac := 560
+PNG_WIDTH_cdac := 700
 
 .PHONY: layout layout-png $(LAYOUT_CELLS:%=layout-%)
 
@@ -34,8 +34,11 @@ build/layout/comp_core.spice: design/spice/comp_core.sp $(CORE_LEAVES:%=build/xs
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-# Plot every layout
-layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+# Plot every layout and the array's floorplan
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png) doc/cdac_floorplan.png
+
+doc/cdac_floorplan.png: build/layout/cdac.gds
+	$(PYTHON) doc/plot_floorplan.py build/layout/cdac_placement.txt $@
 
 $(LAYOUT_CELLS:%=doc/%_layout.png): doc/%_layout.png: build/layout/%.gds
 	$(PYTHON_EXE) doc/plot_layout.py $< $@ $(PNG_WIDTH_$*)
