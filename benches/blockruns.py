@@ -9,7 +9,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
-UNITS = 1024
 BITS = 10
 
 # Units on one input switch of each bit, as in design/spice/surcap_adc.sp
@@ -194,17 +193,26 @@ rtop top top_dc 1g noisy=0
 vtop_dc top_dc 0 {{vcm}}
 itop 0 top dc 0 ac 1u
 
-* One unit capacitor without mismatch, for the array's own share
+* One unit capacitor without mismatch, for the switch loads
 vunit unit 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+
+* A second array without mismatch, for the switched share of the node
+* The current into its joined bottom plates holds the units and the wiring
+* between bottom plates and top, and leaves out the top's own parasitic.
+varray array_top 0 dc 0 ac 1
+vbottom array_bottom 0 0
+xarray array_top array_bottom array_bottom array_bottom array_bottom array_bottom array_bottom
++ array_bottom array_bottom array_bottom array_bottom array_bottom 0 cdac
 
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
 let c_node_ff = 1u/(2*pi*1e6*mag(v(top)))*1e15
 let c_unit_ff = mag(i(vunit))/(2*pi*1e6)*1e15
-let c_top_ff = c_node_ff - {UNITS}*c_unit_ff
-print c_node_ff c_unit_ff c_top_ff
+let c_array_ff = mag(i(vbottom))/(2*pi*1e6)*1e15
+let c_top_ff = c_node_ff - c_array_ff
+print c_node_ff c_unit_ff c_array_ff c_top_ff
 .endc
 .end
 """
@@ -262,7 +270,7 @@ print rise_mv fall_mv rest_step_mv
 def measure(env):
     """Run every block bench and return the model's parameters."""
     array = simulate(env, array_deck(env), [f"c_bit{bit}_ff" for bit in range(BITS)] + ["c_dummy_ff"])
-    top = simulate(env, top_deck(env), ["c_node_ff", "c_unit_ff", "c_top_ff"])
+    top = simulate(env, top_deck(env), ["c_node_ff", "c_unit_ff", "c_array_ff", "c_top_ff"])
     loop = simulate(env, loop_deck(env), ["rise_mv", "fall_mv", "rest_step_mv"])
 
     # Offset with an array free of mismatch, so that it is not counted twice
@@ -290,7 +298,7 @@ def measure(env):
 
     # The fixture's array is exactly half MSB, so its trip sits offset_mv
     # above vref/2, and the top plate then moves by -offset x Ctot/(Ctot+Cp).
-    fixture_total = UNITS * top["c_unit_ff"] * 1e-15
+    fixture_total = top["c_array_ff"] * 1e-15
     offset_v = -offset["offset_mv"] * 1e-3 * fixture_total / (fixture_total + c_top)
 
     # Charge-weighted load of one input switch, in the converter's grouping

@@ -238,6 +238,9 @@ end
 
 * Measure the gain at the strobe for a 1 mV step on the gate
 * The latch's own noise is divided by this gain and is left out of the total.
+* Gear integration: trapezoidal steps failed as "timestep too small" at the
+* last time point at ss_cold in one mismatch draw, with nothing moving.
+option method=gear
 tran 0.05n 56n
 meas tran pout_start find v(xcore_o.pout) at=1n
 meas tran pout_strobe find v(xcore_o.pout) at=55n

@@ -8,24 +8,24 @@ from pathlib import Path
 
 # Where each row's figure comes from
 SOURCE = {
-    "function_typical": "schematic, comparator core extracted",
-    "codes": "schematic, comparator core extracted",
-    "top_plate_in_rails": "schematic, comparator core extracted",
-    "offset": "schematic, comparator core extracted",
-    "decision_time": "schematic, comparator core extracted",
-    "phase_margin": "schematic, comparator core extracted",
-    "noise": "schematic, comparator core extracted (.noise estimate)",
-    "supply_rejection": "schematic, comparator core extracted",
-    "power": "schematic, logic as kit cells",
-    "model_sndr": "model, parameters from the schematic with the core extracted",
-    "model_sndr_stretch": "model, parameters from the schematic with the core extracted",
-    "model_agreement": "model against schematic, core extracted",
+    "function_typical": "extracted analog leaves",
+    "codes": "extracted analog leaves",
+    "top_plate_in_rails": "extracted analog leaves",
+    "offset": "extracted analog leaves",
+    "decision_time": "extracted analog leaves",
+    "phase_margin": "extracted analog leaves",
+    "noise": "extracted analog leaves (.noise estimate)",
+    "supply_rejection": "extracted analog leaves",
+    "power": "extracted analog leaves, logic as kit cells",
+    "model_sndr": "model, parameters from the extracted analog leaves",
+    "model_sndr_stretch": "model, parameters from the extracted analog leaves",
+    "model_agreement": "model against the extracted analog leaves",
     "logic_bench": "logic simulation around the model",
     "logic_reset": "logic simulation",
     "logic_setup_slack": "routed logic, stock flow",
     "logic_hold_slack": "routed logic, stock flow",
     "logic_route": "routed logic, stock flow",
-    "comp_core_decision_time": "extracted layout, fixture cells schematic",
+    "comp_core_decision_time": "extracted core and fixture cells",
 }
 
 

@@ -47,7 +47,7 @@ model-transitions: | all
 # Compare the extracted array with the schematic array in the model at ss_cold (not run in CI)
 # Each array gets the model bench without mismatch and with the row's two
 # mismatch samples; the schematic array is the same configuration with
-# cdac_layout emptied.
+# cdac_layout and cdac_parasitics emptied.
 ARRAY_RUN := build/array_record
 ARRAY_MODEL = $(ARRAY_RUN)/$(1)/spec/model/$(2)/params.txt
 
@@ -56,9 +56,9 @@ ARRAY_MODEL = $(ARRAY_RUN)/$(1)/spec/model/$(2)/params.txt
 array-record: | all
 	signoff extract signoff/surcap.toml cdac
 	signoff sim signoff/surcap.toml model --corner ss_cold --samples 0 --out $(ARRAY_RUN)/extracted
-	signoff sim signoff/surcap.toml model --corner ss_cold --samples 0 -D cdac_layout= --out $(ARRAY_RUN)/schematic
+	signoff sim signoff/surcap.toml model --corner ss_cold --samples 0 -D cdac_layout= -D cdac_parasitics= --out $(ARRAY_RUN)/schematic
 	signoff sim signoff/surcap.toml model --corner ss_cold --samples 2 -j 2 --out $(ARRAY_RUN)/extracted_mismatch
-	signoff sim signoff/surcap.toml model --corner ss_cold --samples 2 -j 2 -D cdac_layout= --out $(ARRAY_RUN)/schematic_mismatch
+	signoff sim signoff/surcap.toml model --corner ss_cold --samples 2 -j 2 -D cdac_layout= -D cdac_parasitics= --out $(ARRAY_RUN)/schematic_mismatch
 	$(PYTHON) benches/array_record.py build/extracted/cdac.spice \
 	  $(call ARRAY_MODEL,schematic,ss_cold) $(call ARRAY_MODEL,extracted,ss_cold) $(ARRAY_RUN)/ramps \
 	  $(foreach sample,1 2,--sample sample$(sample) $(call ARRAY_MODEL,schematic_mismatch,ss_cold_sample_$(sample)) \
