@@ -92,7 +92,8 @@ def main():
     print("Units on each port")
     print(" ".join(f"{port}={units.get(port, 0)}" for port in PORTS[1:]))
     print("Wiring capacitance of top (fF)")
-    for port in PORTS[1:]:
+    others = sorted({net for pair in coupling if "top" in pair for net in pair} - set(PORTS))
+    for port in PORTS[1:] + others:
         farads = coupling.get(tuple(sorted(("top", port))), 0.0)
         print(f"top-{port} {farads * 1e15:.3f}")
     print(f"wiring total {sum(coupling.values()) * 1e15:.1f} fF in {len(coupling)} pairs")

@@ -141,8 +141,9 @@ bench script that writes the same decks, ended with exit 0 after 26.8
 minutes and wrote the same values.csv files. [CI time](#ci-time) says where
 it goes.
 
-`make layout` draws the comparator core in Magic and checks its DRC
-(`doc/comp_core_layout.rst`); `make all` does it too. These targets run long
+`make layout` draws every analog leaf (comp_core, bias, bpsw, azsw, cdac)
+in Magic and checks its DRC (`doc/comp_core_layout.rst`,
+`doc/leaf_layouts.rst`, `doc/cdac_layout.rst`); `make all` does it too. These targets run long
 sweeps that are not part of CI, each recorded in `doc/`:
 
 | Target | What it runs | Record |
@@ -157,6 +158,7 @@ sweeps that are not part of CI, each recorded in `doc/`:
 | `make sine` | 32 samples of a coherent sine on the whole converter and in the model at tt, ss_cold and ff_hot, sine fit and aperture delay | `doc/sine.rst` |
 | `make unit-mismatch` | the model at ss_cold with the array's unit sigma swept from 0.41 to 4 %, 20 arrays a sigma | `doc/unit_mismatch.rst` |
 | `make model-ramp` | the model bench at ss_cold, then a slow ramp of 21,000 conversions in the model, DNL and INL | `doc/model_linearity.png`, `doc/datasheet.rst` |
+| `make array-record` | the model bench at ss_cold on the extracted array and on the schematic array, without and with two mismatch samples, bit weights and a slow ramp with the noise terms zeroed | `doc/cdac_layout.rst` |
 
 `make flow` runs `sar_ctrl` through the stock OpenROAD flow and prints its
 slack and routing figures, as the `flow` bench of CI does.
@@ -301,7 +303,7 @@ times are not compared here.
 |---|---|
 | `design/xschem/` | leaf cells: preamp, strongarm, azsw, eqsw, refcopy, bpsw, bias |
 | `design/spice/` | hand-written levels above the leaves (comp_core, ctlgen, drivers, vcmhold, surcap_adc), and `cdac.sp` with its generator `gen_cdac.py` |
-| `design/layout/` | the Magic script that draws comp_core |
+| `design/layout/` | the Magic scripts that draw the analog leaves: comp_core, bias, bpsw, azsw and the array cdac |
 | `mk/` | make rules for the logic, the layout, the model and the flow |
 | `rtl/` | `sar_ctrl` in SystemVerilog, its d_cosim wrapper, testbench and reset test; the real-number model of the analog part (`surcap_model.sv`) and the converter around it (`model_top.sv`) |
 | `flow/` | the OpenROAD flow configuration, SDC and scripts for `sar_ctrl` |
