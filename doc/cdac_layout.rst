@@ -55,13 +55,14 @@ because Magic couples a strip's edge to the outermost track of a channel
 through the gap beside the shield; without them bit 0 extracted 5.5 %
 heavy and bit 8 0.42 LSB light.
 
-=======  =====  ==================================
-Port     Layer  Place
-=======  =====  ==================================
-top      met4   top edge, centre
-b9 .. bd met1   bottom edge, one lead a bit
-vss      met4   bottom edge, the shield plane
-=======  =====  ==================================
+==========  =====  ==================================
+Port        Layer  Place
+==========  =====  ==================================
+top         met4   top edge, centre
+b9 to b0    met1   bottom edge, one lead a bit
+bd          met1   bottom edge
+vss         met4   bottom edge, the shield plane
+==========  =====  ==================================
 
 The core has no substrate tap. Magic names its substrate
 ``untied_substrate`` and signoff ties it to node 0, which is the benches'
@@ -70,17 +71,94 @@ vss.
 Checks
 ------
 
-RECORD_CHECKS
+``signoff run signoff/comp_core.toml --only drawn`` on this tree passes
+DRC, with no error in the kit's KLayout deck and none in Magic's full
+rules, and LVS, where all 1156 units and 13 ports match
+``design/spice/cdac.sp``. The 132 ring units, whose plates are both on
+vss, are dropped as shorted on both sides. The array is 140.7 x 91.4 um
+(``cdac.area_um2`` 12861) and holds 2424 fF of extracted wiring capacitance
+(``cdac.wiring_fF``), most of it between bottom plates and the vss shield,
+which only loads the switches. Extraction is capacitance only, and
+``signoff extract signoff/surcap.toml cdac`` takes 4.2 s of wall time,
+Magic's extraction about 1.3 s of it and netgen's match about 0.1 s.
+
+Both configurations list ``cdac`` with its layout key, the estimated loads
+on ``top`` and the bit nets are cut to the routes outside the array, and
+every bench that holds the array (codes, psrr, power, offset, decision,
+loopgain, noise, and the block runs of the model and agreement benches)
+simulates its extraction.
 
 Extracted array
 ---------------
 
-RECORD_BITS
+``make array-record`` ran on commit 525f4a9. It runs the model bench at
+ss_cold without mismatch on the extracted array and, with
+``-D cdac_layout= -D cdac_parasitics=``, on the schematic array, and reads
+``build/extracted/cdac.spice`` with ``benches/array_record.py``. The bit
+capacitances are the model's own, from its block run that drives the top
+plate and reads every bottom plate's current. The ratio error is each bit
+against 2\ :sup:`k` times the mean unit of the switched array (its total
+over 1024), which includes the wiring.
+
+====  ===============  ===============  ============  ===============  ===========
+Bit   Schematic (fF)   Extracted (fF)   Wiring to     Ratio error,     Error
+                                        top (fF)      extracted (%)    (LSB)
+====  ===============  ===============  ============  ===============  ===========
+9     1769.76          1884.73          114.97        +0.0012          +0.006
+8     884.88           942.23           57.35         -0.0130          -0.033
+7     442.44           471.26           28.82         +0.0184          +0.024
+6     221.22           235.59           14.37         -0.0000          -0.000
+5     110.61           117.83           7.21          +0.0259          +0.008
+4     55.31            58.89            3.58          -0.0166          -0.003
+3     27.65            29.44            1.79          -0.0190          -0.002
+2     13.83            14.72            0.90          -0.0143          -0.001
+1     6.91             7.36             0.45          -0.0049          -0.000
+0     3.46             3.68             0.22          -0.0048          -0.000
+d     3.46             3.68             0.22
+====  ===============  ===============  ============  ===============  ===========
+
+The schematic's ratio errors are zero by construction. Every unit adds
+0.224 fF of wiring between its bottom plate and the top plate (its own
+plate under its strip), alike for every bit, so the wiring raises every
+bit by 6.5 % and adds almost no ratio error. The largest error is bit 8's,
+0.033 LSB light.
+
+The top plate's parasitic besides the switched array is 335.2 fF in the
+model at ss_cold, against 43.7 fF with the schematic array and the old
+30 fF estimate cut to a 5 fF route. Of the array's share, 263.0 fF is to
+the vss shield and ring and 28.5 fF to the substrate, about 8 % of the
+3769 fF switched array. It attenuates the residue on the top plate and
+with it every bit alike, so it costs no linearity. It lowers the top
+plate's swing and lengthens the reset loop's lag (``tau_loop`` 24.8 ns at
+ss_cold against 21.7 ns on the schematic array, in the same record).
 
 Linearity in the model
 ----------------------
 
-RECORD_LINEARITY
+The same record converts a slow ramp of 84,000 conversions (about 80 hits
+a code) in the model at ss_cold with the noise terms zeroed, on each
+parameter file: the array without mismatch, and the model row's two
+fixed-seed mismatch samples, in which the block run draws the kit's MIM
+mismatch for every unit. The extracted and schematic arrays draw from
+different netlists, so their samples are not the same draw. DNL and INL
+are in LSB, endpoint INL.
+
+==============  =========  ===============  ===============
+Case            Array      DNL min, max     INL min, max
+==============  =========  ===============  ===============
+no mismatch     schematic  -0.009, +0.004   -0.012, +0.009
+no mismatch     extracted  -0.058, +0.028   -0.041, +0.046
+sample 1        schematic  -0.168, +0.175   -0.169, +0.154
+sample 1        extracted  -0.131, +0.089   -0.113, +0.126
+sample 2        schematic  -0.119, +0.028   -0.083, +0.080
+sample 2        extracted  -0.033, +0.101   -0.085, +0.074
+==============  =========  ===============  ===============
+
+Without mismatch the schematic array's figures are the ramp's own
+resolution. The extracted array's -0.058 LSB is the code width at bit 8's
+carries, bit 8's -0.033 LSB against the +0.027 LSB that bits 7 to 0 sum to.
+With the kit's mismatch, the drawn array's systematic errors stay below
+the random ones, and both arrays stay within 0.18 LSB.
 
 Planted fault
 -------------

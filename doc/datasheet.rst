@@ -168,12 +168,15 @@ from the specification's limit. For the offset row the values are mean
 minus and plus three sigma at each corner. Rows marked stretch are goals
 beyond the specification's limits.
 
-The source column says where each figure comes from. "Schematic, comparator
-core extracted" means that the comparator core is simulated from its
-extracted layout (capacitance only) and every other cell from its
-schematic. The model rows come from the real-number model, whose
-parameters are measured on those netlists at the same corner and mismatch
-sample.
+The source column says where each figure comes from. "Extracted analog
+leaves" means that the comparator core, the bias, the bottom-plate and hold
+switches and the array are simulated from their extracted layouts
+(capacitance only). The levels above them (the drivers, the comparator's
+clock generator, the vcm filters and the converter's decoupling) are
+hand-written SPICE, the logic runs as a model or as kit cells, and the
+routes between the blocks are estimated loads. The model rows come from
+the real-number model, whose parameters are measured on those netlists at
+the same corner and mismatch sample.
 
 .. include:: datasheet_table.rst
 
@@ -240,8 +243,21 @@ Unit sigma         SNDR, worst      SNDR, median      Worst abs INL
 The 56 dB SNDR limit holds for every array up to 2.5 % unit sigma and is
 lost between 2.5 and 3 %, where 4 of 20 arrays fall below it.
 
-The comparator core's layout (``design/layout/comp_core.tcl``,
-``doc/comp_core_layout.rst``):
+The drawn array (``design/layout/cdac.tcl``, ``doc/cdac_layout.rst``)
+places each of bits 9 to 4 common centroid about its centre, bits 3 to 0
+and the dummy at the centre, and a ring of dummy units on vss around it.
+Extracted, every bit lies within 0.033 LSB of its binary weight at ss_cold,
+and the model gives a DNL of -0.058 to +0.028 LSB and an INL of -0.041 to
++0.046 LSB without mismatch, and within 0.14 LSB with the kit's mismatch in
+both of the model row's samples (``make array-record`` on commit 525f4a9,
+model with parameters from the extracted leaves).
+
+.. image:: cdac_floorplan.png
+   :width: 360px
+
+Every analog leaf is drawn: the comparator core
+(``doc/comp_core_layout.rst``), the bias and the switches
+(``doc/leaf_layouts.rst``) and the array. The comparator core:
 
 .. image:: comp_core_layout.png
 
@@ -251,10 +267,11 @@ Open items
 The open items of the design stand in ``signoff/pending``, each with its
 reason. Those that bear on a user are the following.
 
-- Only the comparator core is drawn. The array, the switches, their
-  drivers, the bias and the vcm hold are simulated from their schematics
-  with estimated wire loads, and the logic is routed by the flow but not
-  placed beside the analog cells.
+- Every analog leaf is drawn and extracted, but the converter is not
+  assembled: the levels above the leaves (drivers, clock generator, vcm
+  filters, decoupling) are not drawn, the routes between the blocks are
+  estimated loads, and the logic is routed by the flow but not placed
+  beside the analog cells.
 - The comparator noise estimate misses its 0.2 mV stretch goal at tt and
   ff_hot, and with it the model's SNDR misses its 59 dB stretch goal at tt
   (58.75 dB in mismatch sample 1) and at ff_hot (58.20 and 58.35 dB in

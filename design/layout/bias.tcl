@@ -1,5 +1,7 @@
 # bias layout
 
+source design/layout/draw.tcl
+
 # Device sizes from the schematic: model, total W and L (um), nf
 set sizes {
     N0  nfet_01v8      20   1   2
@@ -43,83 +45,7 @@ foreach {key model width length fingers} $sizes {
     set size($key) [list $model $width $length $fingers]
 }
 
-drc off
-units internal
-snap internal
-cellname rename (UNNAMED) bias
-load bias
-
-# Convert um to internal units (5 nm)
-proc iu {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-# Paint one rectangle given in um
-proc rect {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box values [iu $xa] [iu $ya] [iu $xb] [iu $yb]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.15}] [expr {$x + 0.18}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Generate one device cell per size and measure its diffusion
-# The generator shifts the device off its origin when the top gate contact
-# is left out, so the diffusion box is read back from the cell itself.
-proc device_cell {model w l nf} {
-    global cells
-    set key "$model $w $l $nf"
-    if {[info exists cells($key)]} {
-        return $cells($key)
-    }
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model probe w $w l $l nf $nf \
-        guard 0 topc 0 botc 1
-    set name [instance list celldef probe]
-    select cell probe
-    delete
-    pushstack $name
-    select top cell
-    select area ndiff,pdiff,ndc,pdc,nfet,pfet,nfetlvt,pfetlvt
-    set diff [select bbox]
-    select clear
-    popstack
-    set llx [expr {[lindex $diff 0] / 200.0}]
-    set lly [expr {[lindex $diff 1] / 200.0}]
-    set urx [expr {[lindex $diff 2] / 200.0}]
-    set ury [expr {[lindex $diff 3] / 200.0}]
-    set width [expr {$urx - $llx}]
-    set finger [expr {($width - 0.29) / $nf}]
-    set cells($key) [dict create name $name width $width finger $finger \
-        cx [expr {($llx + $urx) / 2.0}] cy [expr {($lly + $ury) / 2.0}]]
-    return $cells($key)
-}
-
-# Place a device so that its diffusion is centred on (x, y)
-proc place {inst model w l nf x y} {
-    set cell [device_cell $model $w $l $nf]
-    set child_x [iu [dict get $cell cx]]
-    set child_y [iu [dict get $cell cy]]
-    box values 0 0 0 0
-    set use [getcell [dict get $cell name] child $child_x $child_y parent [iu $x] [iu $y]]
-    select cell $use
-    identify $inst
-    select clear
-    return $cell
-}
+start_cell bias
 
 # Unit, stripes and gates of one mirror strip
 # Every device must keep its schematic finger width and count, because the
@@ -361,32 +287,6 @@ for {set i 0} {$i < 3} {incr i} {
 puts [format "bias: devices span %.2f um left and %.2f um right of the axis, rings at %.2f and %.2f um" \
     $extent(left) $extent(right) $xl $xr]
 
-# Look up the track of a net in a row band
-proc track_of {row band net} {
-    global rows
-    set index 0
-    foreach nets [dict get $rows $row $band] {
-        foreach item $nets {
-            if {[lindex [split $item :] 0] eq $net} {
-                return $index
-            }
-        }
-        incr index
-    }
-    error "$row: net $net has no $band track"
-}
-
-proc add_point {row band net x} {
-    global points
-    set key [list $row $band [track_of $row $band $net] $net]
-    lappend points($key) $x
-}
-
-proc track_y {row band net} {
-    global row_tracks
-    return [dict get $row_tracks($row) $band [track_of $row $band $net]]
-}
-
 # Place the devices and drop their terminals onto the tracks
 puts "bias: placing devices"
 foreach row [dict keys $rows] {
@@ -537,25 +437,6 @@ foreach key [lsort [array names points]] {
     }
 }
 
-# Draw one side of a tap ring: diffusion, contacts, li and metal 1
-proc ring_side {tap x1 y1 x2 y2} {
-    set diff [expr {$tap eq "psub" ? "psd" : "nsd"}]
-    set contact [expr {$tap eq "psub" ? "psc" : "nsc"}]
-    if {$x1 == $x2} {
-        rect $diff [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x1 + 0.205}] [expr {$y2 + 0.205}]
-        rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y2 + 0.085}]
-        rect $contact [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
-        rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
-        rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x1 + 0.145}] [expr {$y2 + 0.145}]
-    } else {
-        rect $diff [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x2 + 0.205}] [expr {$y1 + 0.205}]
-        rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
-        rect $contact [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
-        rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
-        rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y1 + 0.145}]
-    }
-}
-
 # Draw the guard rings and the n-well
 puts "bias: drawing guard rings"
 foreach {group tap group_rows} $groups {
@@ -577,12 +458,6 @@ rect m3 [expr {$xl - 0.2}] $edge_bottom [expr {$xl + 0.2}] $vss_y2
 rect m3 [expr {$xr - 0.2}] $vdd_y1 [expr {$xr + 0.2}] $edge_top
 
 # Label the ports at the strap ends
-proc port_label {name layer x y} {
-    box values [iu $x] [iu $y] [iu $x] [iu $y]
-    label $name c $layer
-    port make
-}
-
 # Stagger the labels of neighbouring straps so that their names stay apart
 puts "bias: labelling ports"
 set strap(vdd) [list $xr 0 $edge_top top]
@@ -592,16 +467,6 @@ foreach {name depth} {vdd 0.3 vss 0.3 ibias 1.1 vbn 0.3 vbp 0.3 vcasp 1.1 vcasn 
     port_label $name m3 $x [expr {$edge eq "top" ? $y2 - $depth : $y1 + $depth}]
 }
 
+
 # Write the layout and count the DRC errors
-select top cell
-puts "bias: [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
-gds write $out
-puts "bias: wrote $out"
-drc euclidean on
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "bias: Magic DRC (full) reports $errors errors"
-quit -noprompt
+finish_cell bias $out

@@ -1,5 +1,7 @@
 # bpsw layout
 
+source design/layout/draw.tcl
+
 # Device sizes from the schematic, W per finger (um)
 set devices {
     M1 nfet_01v8_lvt 3.5 0.15 2
@@ -14,64 +16,7 @@ puts "bpsw: drawing into $out"
 # Cell width, which is the pitch of abutted switches
 set width 3.4
 
-drc off
-units internal
-snap internal
-cellname rename (UNNAMED) bpsw
-load bpsw
-
-# Convert um to internal units (5 nm)
-proc iu {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-# Paint one rectangle given in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [iu [expr {min($x1, $x2)}]] [iu [expr {min($y1, $y2)}]] \
-        [iu [expr {max($x1, $x2)}]] [iu [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Vias, via1 with its long metal 1 side vertical (v) or horizontal (h)
-proc via1 {x y {dir v}} {
-    if {$dir eq "v"} {
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    } else {
-        rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    }
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.15}] [expr {$x + 0.18}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Place a device with its diffusion's lower left corner at (x, y)
-# The generator shifts the device off its origin, so the diffusion box is
-# read back from the generated cell.
-proc place {inst model w l nf x y contacts} {
-    lassign $contacts top bottom
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model probe w $w l $l nf $nf \
-        guard 0 topc $top botc $bottom
-    set name [instance list celldef probe]
-    select cell probe
-    delete
-    pushstack $name
-    select top cell
-    select area ndiff,pdiff,ndc,pdc,nfet,pfet,nfetlvt,pfetlvt
-    set diff [select bbox]
-    select clear
-    popstack
-    box values 0 0 0 0
-    set use [getcell $name child [lindex $diff 0] [lindex $diff 1] parent [iu $x] [iu $y]]
-    select cell $use
-    identify $inst
-    select clear
-}
+start_cell bpsw
 
 # Draw a tap strip centred on y
 proc tap {type x1 x2 y} {
@@ -121,10 +66,10 @@ set y_vdd_tap [expr {$y_M2 + 5.0 + 0.475}]
 set height [expr {$y_vdd_tap + 0.205 + 0.18}]
 
 puts "bpsw: placing devices"
-place M1 {*}$size(M1) $x_M1 $y_n {1 1}
-place M2 {*}$size(M2) $x_M2 $y_M2 {0 1}
-place M3 {*}$size(M3) $x_M3 $y_M3 {0 1}
-place M4 {*}$size(M4) $x_M4 $y_n {1 0}
+place_corner M1 {*}$size(M1) $x_M1 $y_n {1 1}
+place_corner M2 {*}$size(M2) $x_M2 $y_M2 {0 1}
+place_corner M3 {*}$size(M3) $x_M3 $y_M3 {0 1}
+place_corner M4 {*}$size(M4) $x_M4 $y_n {1 0}
 
 # Stripe centres at the generator's finger pitch
 proc stripes {x pitch count} {
@@ -217,12 +162,6 @@ rect nwell 0 0 $width $top_vref_well
 rect nwell 0 $bottom_vdd_well $width $height
 
 # Label the ports
-proc port_label {name layer x y} {
-    box values [iu $x] [iu $y] [iu $x] [iu $y]
-    label $name c $layer
-    port make
-}
-
 puts "bpsw: labelling ports"
 set x_label [expr {$width - 0.1}]
 port_label vdd m1 $x_label $y_vdd_tap
@@ -235,16 +174,6 @@ port_label bot m3 $x_bot [expr {$height - 0.3}]
 port_label refb m3 $x_bot 0.2
 port_label zero m3 $x_zero 0.2
 
+
 # Write the layout and count the DRC errors
-select top cell
-puts "bpsw: [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
-gds write $out
-puts "bpsw: wrote $out"
-drc euclidean on
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "bpsw: Magic DRC (full) reports $errors errors"
-quit -noprompt
+finish_cell bpsw $out

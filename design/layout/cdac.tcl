@@ -1,5 +1,7 @@
 # cdac layout
 
+source design/layout/draw.tcl
+
 set out build/layout/cdac.gds
 set placement_out build/layout/cdac_placement.txt
 puts "cdac: drawing into $out"
@@ -38,25 +40,6 @@ set fixed {
 # Bits given the groups nearest the centre, in order
 set near {3 3 2}
 
-proc iu {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box values [iu $xa] [iu $ya] [iu $xb] [iu $yb]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.15}] [expr {$x + 0.18}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 proc via3 {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
@@ -70,11 +53,7 @@ proc unit_cap {x y} {
     rect mimcc [expr {$x + 0.08}] [expr {$y + 0.08}] [expr {$x + $cap - 0.08}] [expr {$y + $cap - 0.08}]
 }
 
-drc off
-units internal
-snap internal
-cellname rename (UNNAMED) cdac
-load cdac
+start_cell cdac
 
 # Assign the places
 # Each group holds four places mirrored in x and y about the centre. Groups
@@ -355,12 +334,6 @@ for {set col 0} {$col < $side} {incr col 2} {
 rect m4 $left $bottom_edge $right $ring_bottom
 
 # Label the ports
-proc port_label {name layer x y} {
-    box values [iu $x] [iu $y] [iu $x] [iu $y]
-    label $name c $layer
-    port make
-}
-
 puts "cdac: labelling ports"
 port_label top m4 $lead_x [expr {$top_edge - 0.3}]
 foreach bit $bits {
@@ -368,16 +341,6 @@ foreach bit $bits {
 }
 port_label vss m4 [expr {($left + $right) / 2.0}] [expr {$bottom_edge + 0.3}]
 
+
 # Write the layout and count the DRC errors
-select top cell
-puts "cdac: [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
-gds write $out
-puts "cdac: wrote $out"
-drc euclidean on
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "cdac: Magic DRC (full) reports $errors errors"
-quit -noprompt
+finish_cell cdac $out
