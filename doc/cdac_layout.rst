@@ -71,8 +71,8 @@ vss.
 Checks
 ------
 
-``signoff run signoff/comp_core.toml --only drawn`` on this tree passes
-DRC, with no error in the kit's KLayout deck and none in Magic's full
+``signoff run signoff/comp_core.toml`` in the CI run of commit bfd02ae
+(``.ci/run`` on a clean clone, 2026-12-26) passes DRC, with no error in the kit's KLayout deck and none in Magic's full
 rules, and LVS, where all 1156 units and 13 ports match
 ``design/spice/cdac.sp``. The 132 ring units, whose plates are both on
 vss, are dropped as shorted on both sides. The array is 140.7 x 91.4 um
@@ -169,4 +169,6 @@ wiring, while the placement table still counts 256 and 128 units. It is a
 ``[[fault]]`` in ``signoff/comp_core.toml`` with ``build = "make
 layout-cdac"``. The patched array is DRC clean, and LVS fails with
 ``xc8_0 is cap_mim_m3_1 area=256 in the schematic and area=255 in the
-layout``.
+layout`` (a patched copy run with ``signoff run ... --only lvs``). In the
+CI run of commit bfd02ae both of the configuration's layout faults are
+caught.

@@ -6,7 +6,9 @@ The comparator core ``comp_core`` is drawn in Magic by one Tcl script,
 generators (``magic::gencell sky130::sky130_fd_pr__*``) and draws every wire,
 via, tap ring and label at coordinates that it computes for this cell alone.
 Its first lines hold the device sizes, taken from the schematics, so that a
-resize is a one-line edit. Every device is drawn without a top gate contact,
+resize is a one-line edit. The drawing helpers that every cell script
+shares (rectangles, vias, tap rings, labels, device placement, row tracks,
+and the closing GDS write and DRC count) are in ``design/layout/draw.tcl``. Every device is drawn without a top gate contact,
 so its sources and drains leave on metal 1 upward and its gates downward.
 
 .. image:: comp_core_layout.png
@@ -17,9 +19,10 @@ Building
 
 You build the layout and the LVS netlist with::
 
-    make layout
+    make layout-comp_core
 
-which runs the script in batch Magic, writes ``build/layout/comp_core.gds``
+(``make layout`` draws every analog leaf) which runs the script in batch
+Magic, writes ``build/layout/comp_core.gds``
 and ``build/layout/comp_core_magic.log``, and fails unless Magic's full DRC reports no
 error. ``build/layout/comp_core.spice`` is ``design/spice/comp_core.sp``
 followed by the five leaf netlists from ``build/xschem``, concatenated as
@@ -101,7 +104,7 @@ Checks
 ------
 
 ``signoff run signoff/comp_core.toml``, as ``.ci/run`` made it on a clean
-clone of the commit with the W = 6 um auto-zero switch on 2026-12-25, passes DRC, with no error in the
+clone of commit bfd02ae on 2026-12-26, passes DRC, with no error in the
 kit's KLayout deck and none in Magic's full rules, and LVS, where all 31
 devices and 16 ports match ``build/layout/comp_core.spice``. The estimated
 wire loads (``cw_*``) are gone from ``design/spice/comp_core.sp``. The
@@ -112,24 +115,22 @@ configurations, simulates that extracted netlist.
 Decision time
 -------------
 
-In the same run ``benches/decision.sp`` (the core in the converter's
-comparator fixture, with the bias, the bottom-plate switches and the vcm
-hold switch from their schematics) ran 5 fixed-seed mismatch samples at each
-corner. The limit is 60 ns.
+In the CI run of commit bfd02ae (``.ci/run`` on a clean clone, 2026-12-26)
+``benches/decision.sp`` (the core in the converter's comparator fixture)
+ran 5 fixed-seed mismatch samples at each corner, with the core and every
+cell of the fixture (bias, the bottom-plate switches, the vcmp hold switch
+and the array) simulated from their extractions. The limit is 60 ns.
 
 ===========  ==================  ==================
 Corner       t_dec_ns, least     t_dec_ns, greatest
 ===========  ==================  ==================
-tt           12.05               17.93
-ss_cold      15.71               21.01
-ff_hot       11.43               16.41
+tt           11.43               16.49
+ss_cold      13.51               20.32
+ff_hot       8.70                14.89
 ===========  ==================  ==================
 
-signoff still marks the row failed in this configuration, with "bias, bpsw,
-azsw has no layout yet; met on the schematic": the fixture's other cells are
-not drawn. It stands in ``signoff/pending`` with that reason, and its item
-``decision_time/schematic``, which holds the figures above to the limit,
-gates CI.
+signoff marks the row met, and ``signoff/comp_core.toml`` ends SIGNOFF
+PASS.
 
 Planted fault
 -------------

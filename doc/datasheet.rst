@@ -92,7 +92,13 @@ sample and adds no error to a record: every code of those runs is within
 is within 0.03 LSB rms of that quantizer's. Two converters sampling one
 signal differ by their delays, up to 8 ns over the corners. Aperture jitter
 was not simulated. The figures come from the schematic with comp_core
-extracted, nominal devices, on the circuit of commit 0ec6620.
+extracted, nominal devices, on the circuit of commit 0ec6620. With every
+leaf extracted, the drawn array's top-plate parasitic slows the reset loop:
+the model bench's block run in the table's CI run measures its lag at 21.1
+to 22.1 ns at tt, 24.6 to 26.0 ns at ss_cold and 18.3 to 19.1 ns at ff_hot
+(two mismatch samples each), against 18.0, 21.9 and 14.8 ns before. The
+model converts with those figures. The sine runs above were not repeated
+on the extracted leaves.
 
 Output timing
 ~~~~~~~~~~~~~
@@ -185,16 +191,14 @@ The run
 
 The table was written by ``doc/datasheet_table.py`` (``make datasheet``)
 from the ``values.csv`` files of both configurations in the run of
-``.ci/run`` on a clean clone of commit 61d8a75 on 2026-12-26, with an empty
-HOME. That run ended with exit 0: SIGNOFF PASS for the converter and
-SIGNOFF OPEN for the comparator core, whose decision row is held on the
-schematic until the cells of its fixture are drawn. Later commits change
-only documents, open-item text and one bench script's layout, which writes
-the same decks. The stretch rows gate nothing. The model's SNDR misses its
-59 dB stretch goal at tt in mismatch sample 1 (58.75 dB, sample 2 59.04
-dB) and at ff_hot in both samples (58.20 and 58.35 dB), and meets it at
-ss_cold (59.24 and 59.34 dB). The noise estimate misses its 0.2 mV at tt
-(0.206 mV) and ff_hot (0.242 mV).
+``.ci/run`` on a clean clone of commit bfd02ae on 2026-12-26, with an empty
+HOME, the first with every analog leaf extracted. That run ended with exit
+0 and SIGNOFF PASS for both configurations. Later commits change the layout
+scripts' shared helpers (the same GDS), one planted fault and documents.
+The stretch rows gate nothing. The model's SNDR misses its 59 dB stretch
+goal at tt (58.78 and 58.81 dB in the two mismatch samples) and at ff_hot
+(58.08 and 58.17 dB), and meets it at ss_cold (59.31 and 59.30 dB). The
+noise estimate misses its 0.2 mV at tt (0.201 mV) and ff_hot (0.234 mV).
 
 Typical performance
 -------------------
@@ -274,16 +278,16 @@ reason. Those that bear on a user are the following.
   beside the analog cells.
 - The comparator noise estimate misses its 0.2 mV stretch goal at tt and
   ff_hot, and with it the model's SNDR misses its 59 dB stretch goal at tt
-  (58.75 dB in mismatch sample 1) and at ff_hot (58.20 and 58.35 dB in
-  both samples). Both are goals beyond the specification's limits.
+  (58.78 and 58.81 dB) and at ff_hot (58.08 and 58.17 dB in both samples).
+  Both are goals beyond the specification's limits.
 - The eight crossings of the ranges convert every codes input exactly,
-  with nominal devices only. No mismatch run has been made there
-  (``doc/crossings.rst``).
-- The top plate stays inside the rails but comes closer to them than the
-  0.2 V that the design aims at (189.8 mV at ss_cold in the codes run of
-  the table's CI run, 156.5 mV at ss, 1.98 V, -40 C). Both come from races
-  between bottom plates as the switches change over
-  (``doc/failures/top_plate_races.rst``).
+  with nominal devices only, on the leaves before they were drawn. No
+  mismatch run has been made there (``doc/crossings.rst``).
+- The top plate's distance from the rails, which races between bottom
+  plates set (``doc/failures/top_plate_races.rst``), clears the 0.2 V that
+  the design aims at with the drawn array: 238.8 mV at ss_cold in the
+  table's CI run and 282.7 mV at ss, 1.98 V, -40 C. The other six
+  crossings of the ranges have not been rerun on the extracted leaves.
 - The analog benches run ``sar_ctrl`` as a logic model whose outputs move
   3.0 ns after the clock at every corner, the routed logic's slowest output
   at the slow corner (``doc/flow.rst``). The power bench runs the Yosys

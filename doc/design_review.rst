@@ -313,7 +313,10 @@ Covered by
   puts a second pole near the crossover, and must make phase_margin fail.
   With the switch at W = 2 um, L = 1 um, a copy of the project with the
   patch applied read 57.8 deg at tt and 50.1 deg at ss_cold; CI applies
-  it to the present W = 6 um switch.
+  it to the present W = 6 um switch. With every leaf drawn, the patch
+  shrinks the core's switch in comp_core's SPICE level and layout and
+  leaves the vcmp hold switch, the other azsw, as drawn; a patched copy,
+  extracted, read 60.8, 52.2 and 63.9 deg at tt, ss_cold and ff_hot.
 
 D4: noise estimate without the decision
 ---------------------------------------

@@ -6,7 +6,8 @@ one short Tcl script each (``design/layout/bias.tcl``, ``bpsw.tcl`` and
 ``azsw.tcl``), in the manner of the comparator core
 (``doc/comp_core_layout.rst``). Each script places the kit's own device
 generators and draws every wire, tap and label at coordinates that it
-computes for its cell. Every device keeps the finger width and count of its
+computes for its cell, with the drawing helpers of
+``design/layout/draw.tcl``. Every device keeps the finger width and count of its
 schematic, because the kit's models are binned by finger width
 (``doc/failures/bias_finger_width.rst``). ``make layout`` draws them with
 the core and the array, and fails unless Magic's full DRC reports no error
@@ -25,9 +26,10 @@ azsw     3.9 x 6.8        26.7        7.2                 1 (the vcmp hold switc
 =======  ===============  ==========  ==================  ==========================
 
 Area and wiring are ``CELL.area_um2`` and ``CELL.wiring_fF`` of
-``signoff run signoff/comp_core.toml --only drawn`` on the tree of the
-commit that drew the array (extracted layout). The same run passes DRC in
-the kit's KLayout deck and Magic's full rules and matches every cell in LVS.
+``signoff run signoff/comp_core.toml`` in the CI run of commit bfd02ae
+(``.ci/run`` on a clean clone, extracted layout). The same run passes DRC
+in the kit's KLayout deck and Magic's full rules and matches every cell in
+LVS.
 
 bias
 ----

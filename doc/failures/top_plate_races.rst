@@ -71,3 +71,13 @@ Open
   bottom-plate switch and its drive, and it is left for when ``bpsw`` and
   the drivers are drawn, so that the cell is changed and drawn once.
   ``top_plate_margin`` stays in ``signoff/pending``.
+
+With the array drawn
+  The drawn array adds about 290 fF between the top plate and vss (its
+  shield, ring and substrate, ``doc/cdac_layout.rst``), so the same races
+  move the top plate less. In the CI codes run of commit bfd02ae, with
+  every analog leaf extracted, the top plate came within 238.8 mV of vdd
+  at ss_cold, and the codes bench of ``signoff/crossings.toml`` at ss,
+  1.98 V, -40 C (commit cba5524, the same leaves) gave 282.7 mV. Both clear
+  the 0.2 V target, with no change to the switch or its drive. The other
+  six crossings were not rerun, so the row stays open until they are.

@@ -45,13 +45,17 @@ The datasheet, `doc/datasheet.rst`, is the user's guide to the converter,
 with every figure over the corners. The table below is
 `build/signoff/surcap/spec/table.md` of the run of
 `signoff run signoff/surcap.toml` that `.ci/run` made on a clean clone of
-commit 61d8a75 on 2026-12-26 (empty HOME; exit 0, SIGNOFF PASS for surcap and SIGNOFF
-OPEN for comp_core).
-The comparator core is drawn (`design/layout/comp_core.tcl`) and every
-bench that holds it simulates its extraction (capacitance only); the
-other cells (bias, bottom-plate switches, the vcmp hold switch, array,
-drivers) are simulated from their schematics, which is why signoff
-prints "met on the schematic". The model rows come from the real-number
+commit bfd02ae on 2026-12-26 (empty HOME; exit 0, SIGNOFF PASS for both
+configurations).
+Every analog leaf is drawn (`design/layout/`: comp_core, bias, bpsw, azsw
+and the array cdac), and every bench that holds one simulates its
+extraction (capacitance only). The levels above the leaves (drivers,
+comparator clock generator, vcm filters, decoupling) are hand-written
+SPICE, and the drivers, the clock buffer and the SR latch are the kit's
+standard cells, simulated from the kit's SPICE netlists. signoff prints
+"met on the schematic" for the rows whose decks hold those kit cells, and
+"met" for the loop gain and noise rows, whose decks hold only the drawn
+leaves. The model rows come from the real-number
 model (`doc/model.rst`), whose parameters the model bench measures on those
 same netlists at each corner and mismatch sample. Worst is the worst over
 tt, ss_cold and ff_hot (20 fixed-seed mismatch samples a corner for the
@@ -64,37 +68,41 @@ ff_hot, and the design's open items stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VDD plus VREF power at 500 kS/s, transistors | at most 360 | 113.01 | uW | tt | 113.01 | 113.01 | met on the schematic |
+| VDD plus VREF power at 500 kS/s, transistors | at most 360 | 114.58 | uW | tt | 114.58 | 114.58 | met on the schematic |
 | A 30 mV peak, 1 MHz sine on VDD moves no code from its quiet value | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Model codes against transistor codes on the eight DC inputs | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Whole converter on transistors at typical, eight DC inputs from 5% to 95% of full scale | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Whole converter on transistors with the extracted comparator, eight DC inputs from 5% to 95% of full scale, no trim | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Least distance of the array top plate from either rail over every conversion of the codes run | at least 0 | 189.83 | mV | ss_cold | 189.83 | 319.85 | met on the schematic |
-| SNDR from the model, 0.9 full-scale sine, 4096 coherent samples | at least 56 | 58.204 | dB | ff_hot sample 1 | 58.204 | 59.343 | met on the schematic |
-| SNDR from the model, stretch | at least 59 | 58.204 | dB | ff_hot sample 1 | 58.204 | 59.343 | missed on the schematic (stretch) |
-| A 0.5 mV residue that follows a full-scale opposite decision resolves, extracted, both signs, each mismatch sample | at most 60 | 21.166 | ns | ss_cold sample 3 | 9.6518 | 21.166 | met on the schematic |
-| Comparator offset after auto-zero, no trim, extracted, loaded by the top-plate capacitance: \|mean\| + 3 sigma | at least -1, at most 1 | -0.422 | mV | ff_hot, 3sigma of 20 samples | -0.422 | 0.214 | met on the schematic |
+| Least distance of the array top plate from either rail over every conversion of the codes run | at least 0 | 238.8 | mV | ss_cold | 238.8 | 408.01 | met on the schematic |
+| SNDR from the model, 0.9 full-scale sine, 4096 coherent samples | at least 56 | 58.079 | dB | ff_hot sample 1 | 58.079 | 59.308 | met on the schematic |
+| SNDR from the model, stretch | at least 59 | 58.079 | dB | ff_hot sample 1 | 58.079 | 59.308 | missed on the schematic (stretch) |
+| A 0.5 mV residue that follows a full-scale opposite decision resolves, extracted, both signs, each mismatch sample | at most 60 | 23.056 | ns | ss_cold sample 2 | 8.7055 | 23.056 | met on the schematic |
+| Comparator offset after auto-zero, no trim, extracted, loaded by the top-plate capacitance: \|mean\| + 3 sigma | at least -1, at most 1 | -0.40672 | mV | ff_hot, 3sigma of 20 samples | -0.40672 | 0.39988 | met on the schematic |
 | SAR control, worst setup slack over the slow and fast corners | at least 0 | 2.7494 | ns | tt | 2.7494 | 2.7494 | met |
 | SAR control, worst hold slack over the slow and fast corners | at least 0 | 0.1649 | ns | tt | 0.1649 | 0.1649 | met |
 | SAR control, routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Preamplifier phase margin in its unity-gain reset loop, loaded by the top plate | at least 60 | 90.66 | deg | ff_hot | 90.66 | 91.317 | met on the schematic |
-| Comparator input-referred noise, an estimate from .noise | at most 0.2 | 0.2422 | mV | ff_hot | 0.17611 | 0.2422 | missed on the schematic (stretch) |
+| Preamplifier phase margin in its unity-gain reset loop, loaded by the top plate | at least 60 | 90.538 | deg | ff_hot | 90.538 | 91.105 | met |
+| Comparator input-referred noise, an estimate from .noise | at most 0.2 | 0.23372 | mV | ff_hot | 0.17273 | 0.23372 | missed (stretch) |
 | SAR control self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | SAR control reset test in Icarus: outputs with an unknown value after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-The offset row keeps 0.58 mV of margin at ff_hot (worst -0.42 mV). The
+The offset row keeps 0.59 mV of margin at ff_hot (worst -0.41 mV). The
 slow vcmp filter that keeps the code history off the trip point
 (`doc/vcml_history.rst`) leaves more of the hold switch's residual charge
 on vcmp, where it cancels more of the auto-zero switch's charge on the top
-plate.
+plate. The drawn array adds about 290 fF of parasitic to the top plate
+(`doc/cdac_layout.rst`), which shrinks its swing: the top plate now stays
+238.8 mV from the rails at ss_cold, against 189.8 mV with the schematic
+array.
 
-The drawn core's own configuration, `signoff run signoff/comp_core.toml`,
-in the same CI run: DRC clean in KLayout's and Magic's decks, LVS matched,
-1142.7 um2 (187.2 fF of extracted wiring, `doc/comp_core_layout.rst`),
-decision time 9.60 to 18.54 ns
-over 5 mismatch samples at each corner, and the planted layout fault caught
-by LVS. It ends SIGNOFF OPEN only because the decision fixture's other
-cells are not drawn (`signoff/pending`).
+The drawn leaves' own configuration, `signoff run signoff/comp_core.toml`,
+in the same CI run: DRC clean in KLayout's and Magic's decks and LVS
+matched for comp_core, bias, bpsw, azsw and cdac
+(`doc/comp_core_layout.rst`, `doc/leaf_layouts.rst`,
+`doc/cdac_layout.rst`), decision time 8.70 to 20.32 ns over 5 mismatch
+samples at each corner with the core and every cell of its fixture
+extracted, and both planted layout faults caught by LVS. It ends SIGNOFF
+PASS.
 
 The model and its agreement with the transistors are described in
 `doc/model.rst`, and the logic's place and route in `doc/flow.rst`.
@@ -105,6 +113,8 @@ crossings of the ranges), `doc/codes_mismatch.rst`, `doc/transitions.rst`
 `doc/sine.rst` (the aperture delay), `doc/unit_mismatch.rst` (the array's
 unit sigma in the model),
 `doc/noise_estimate.rst`, `doc/ron_sweep.rst`, `doc/comp_core_layout.rst`,
+`doc/leaf_layouts.rst`, `doc/cdac_layout.rst` (the extracted array and its
+linearity in the model),
 `doc/powerup.rst` (a cold start at three corners) and
 `doc/vcml_history.rst` (the offset after full-scale conversions).
 
@@ -132,13 +142,16 @@ configurations (`signoff/surcap.toml`, the converter, and
 This is the test command that CI runs (`.ci/run`). The converter's
 configuration runs on every core that `nproc` reports, and the drawn core's
 starts on three quarters of them when the converter's rows are done and
-only its planted faults, two simulations at a time, are left. The last clean-clone run (commit 61d8a75,
-empty HOME, FLOW_HOME unset, on 8 cores with one or two other simulations
-beside it for its first minutes) ended with exit 0 after 24.9 minutes of
-wall time and about 188 minutes of CPU time. A second one, of commit
-243c5a8, which changes documents, open-item text and the layout of one
-bench script that writes the same decks, ended with exit 0 after 26.8
-minutes and wrote the same values.csv files. [CI time](#ci-time) says where
+only its planted faults, two simulations at a time, are left. The last
+clean-clone run (commit bfd02ae, empty HOME, FLOW_HOME unset, on 8 cores of
+a slower machine than the earlier records', with up to six more
+simulations beside it for about 25 minutes) ended with exit 0 and SIGNOFF PASS for both
+configurations after 103.1 minutes of wall time and about 682 minutes of
+CPU time. The commits after it change the layout scripts' shared helpers
+(the GDS of every cell was compared shape by shape and label by label with
+KLayout and is the same), the small auto-zero switch fault (its patched
+copy run with signoff: LVS matched, phase margin 52.2 deg at ss_cold) and
+documents. [CI time](#ci-time) says where
 it goes.
 
 `make layout` draws every analog leaf (comp_core, bias, bpsw, azsw, cdac)
@@ -165,34 +178,49 @@ slack and routing figures, as the `flow` bench of CI does.
 
 ## CI time
 
-The runs of the clean-clone CI run of commit 61d8a75. Each run is one
-ngspice thread, so its time, from its command file to the last file of its
-folder, is also its CPU time. 8 to 10 simulations shared the 8 cores.
+The runs of the clean-clone CI run of commit bfd02ae, the first with
+every analog leaf extracted. Each run is one ngspice thread, so its time,
+from its command file to the last file of its folder, is about its CPU
+time; for about 25 minutes of the run, up to six more simulations of a
+timing experiment shared the 8 cores.
 
-| Configuration and bench | Runs | CPU minutes | Longest run (minutes) |
+| Configuration and bench | Runs | Minutes, summed | Longest run (minutes) |
 |---|---|---|---|
-| surcap psrr | 3 | 30.4 | 10.4 |
-| surcap decision | 15 | 22.4 | 1.6 |
-| surcap offset | 60 | 22.0 | 0.5 |
-| surcap agreement (block runs and a codes run) | 3 | 19.9 | 6.8 |
-| surcap codes | 3 | 16.5 | 6.1 |
-| surcap power | 1 | 11.4 | 11.4 |
-| surcap model | 6 | 6.2 | 1.2 |
-| surcap flow, noise, loopgain, sar_bench, reset_test | 9 | 1.8 | 1.4 |
-| surcap faults: equalize_phase (decision) | 15 | 11.3 | 1.1 |
-| surcap faults: cdac_bit_order (model), small_az_switch, early_strobe | 10 | 10.2 | 2.0 |
-| comp_core decision | 15 | 36.4 | 2.9 |
-| All | | 188 | |
+| surcap decision | 15 | 115.8 | 10.1 |
+| surcap psrr | 3 | 109.1 | 37.4 |
+| surcap offset | 60 | 104.2 | 2.2 |
+| surcap agreement (block runs and a codes run) | 3 | 78.9 | 26.9 |
+| surcap codes | 3 | 67.9 | 23.7 |
+| surcap power | 1 | 26.0 | 26.0 |
+| surcap model | 6 | 21.0 | 3.7 |
+| surcap flow, noise, loopgain, sar_bench, reset_test | 9 | 4.4 | 3.4 |
+| surcap faults: equalize_phase (decision) | 15 | 55.6 | 4.8 |
+| surcap faults: cdac_bit_order (model), small_az_switch, early_strobe | 10 | 43.1 | 7.5 |
+| comp_core decision | 15 | 176.8 | 14.0 |
+| All (CPU time of the whole run) | | 682 | |
 
-The build and the Python tests took about 10 s, the converter's rows
-ended 17.4 minutes after the start, and its planted faults took 5.9 minutes
-more, while the drawn core's decision runs took the other 6 cores. Against
-the run of commit 60b8f83 (22.9 minutes, 173 CPU minutes), the model and
-agreement benches each run one more block run, the reset loop's lag
-(`doc/model.rst`), and the machine carried a little more load. The run of
-commit d1a4e4a took 35.1 minutes and 268 CPU minutes for the same rows,
-samples and faults. Most of that difference is the damped vdd decoupling
-below, a change of the circuit.
+The run took 103.1 minutes of wall time: the converter's rows ended after
+68 minutes, its planted faults took 29 minutes more while the drawn core's
+decision runs took the other cores, and the core's configuration ended 6
+minutes after them. That is well past the 30 minutes that the run of
+commit 61d8a75 kept (24.9 minutes, 188 CPU minutes), for two reasons that
+were measured here:
+
+- This machine (8 cores of an Intel Xeon at 2.00 GHz) runs the same decks
+  about 3.3 times slower. The decision bench of commit 583ba72, from before
+  any leaf was drawn, took 4.9 and 5.2 minutes a run at tt on it (`signoff
+  sim ... decision --corner tt --samples 2`), against 1.5 minutes a run in
+  the record of 61d8a75.
+- The extracted leaves cost about a quarter more a run. A decision run of
+  the CI folder at tt, sample 1, took 699 s as extracted and 553 s with
+  bias, bpsw, azsw and cdac put back to their schematics, side by side; on
+  the first 4 us of the codes deck at tt the extracted leaves took 323 s and
+  the schematic ones 258 to 267 s. Each extracted bpsw holds nine devices,
+  one a finger, where its schematic holds four.
+
+No row, corner or sample was dropped to fit. On a machine as fast as the
+one of the earlier records, the same run would take about 103 / 3.3, about
+31 minutes. That estimate was not run.
 
 ### Damped supply decoupling
 
@@ -264,6 +292,11 @@ times are not compared here.
 
 ### Tried and not kept
 
+- A first drawing of the bias split its mirrors into 2.5 and 1.25 um
+  fingers to end every strip on a supply-tied dummy. LVS matched, but the
+  kit's models bin by finger width, and a folding source driven from its
+  vbp carried 11.2 uA instead of 19.5 uA. The drawn bias keeps the
+  schematic's fingers (`doc/failures/bias_finger_width.rst`).
 - The power bench at reltol = 1e-3 converted code 512 twice on time at tt,
   with no flop in a wrong state, but read 118.03 uW against 112.99 uW at
   1e-4. Breakpoints every 0.1 ns over the first 2 ns of every clock edge
