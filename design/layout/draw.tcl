@@ -44,15 +44,17 @@ proc via2 {x y} {
 # Generate one device cell per size and measure its diffusion
 # The generator shifts the device off its origin when the top gate contact
 # is left out, so the diffusion box is read back from the cell itself.
-proc device_cell {model w l nf} {
+# contacts turns the top and bottom gate contacts on (1) or off (0).
+proc device_cell {model w l nf {contacts {0 1}}} {
     global cells
-    set key "$model $w $l $nf"
+    set key "$model $w $l $nf $contacts"
     if {[info exists cells($key)]} {
         return $cells($key)
     }
+    lassign $contacts top bottom
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model probe w $w l $l nf $nf \
-        guard 0 topc 0 botc 1
+        guard 0 topc $top botc $bottom
     set name [instance list celldef probe]
     select cell probe
     delete
@@ -68,7 +70,7 @@ proc device_cell {model w l nf} {
     set ury [expr {[lindex $diff 3] / 200.0}]
     set width [expr {$urx - $llx}]
     set finger [expr {($width - 0.29) / $nf}]
-    set cells($key) [dict create name $name width $width finger $finger \
+    set cells($key) [dict create name $name width $width finger $finger llx $llx lly $lly \
         cx [expr {($llx + $urx) / 2.0}] cy [expr {($lly + $ury) / 2.0}]]
     return $cells($key)
 }
@@ -87,23 +89,11 @@ proc place {inst model w l nf x y} {
 }
 
 # Place a device with its diffusion's lower left corner at (x, y)
-# contacts turns the top and bottom gate contacts on (1) or off (0).
 proc place_corner {inst model w l nf x y {contacts {0 1}}} {
-    lassign $contacts top bottom
+    set cell [device_cell $model $w $l $nf $contacts]
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model probe w $w l $l nf $nf \
-        guard 0 topc $top botc $bottom
-    set name [instance list celldef probe]
-    select cell probe
-    delete
-    pushstack $name
-    select top cell
-    select area ndiff,pdiff,ndc,pdc,nfet,pfet,nfetlvt,pfetlvt
-    set diff [select bbox]
-    select clear
-    popstack
-    box values 0 0 0 0
-    set use [getcell $name child [lindex $diff 0] [lindex $diff 1] parent [iu $x] [iu $y]]
+    set use [getcell [dict get $cell name] child [iu [dict get $cell llx]] [iu [dict get $cell lly]] \
+        parent [iu $x] [iu $y]]
     select cell $use
     identify $inst
     select clear
