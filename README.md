@@ -149,9 +149,13 @@ simulations beside it for about 25 minutes) ended with exit 0 and SIGNOFF PASS f
 configurations after 103.1 minutes of wall time and about 682 minutes of
 CPU time. The commits after it change the layout scripts' shared helpers
 (the GDS of every cell was compared shape by shape and label by label with
-KLayout and is the same), the small auto-zero switch fault (its patched
-copy run with signoff: LVS matched, phase margin 52.2 deg at ss_cold) and
-documents. [CI time](#ci-time) says where
+KLayout and is the same), the small auto-zero switch fault and documents.
+On clean clones of those commits, `make all test`, `signoff run
+signoff/comp_core.toml --only lock,drawn,faults` (DRC, LVS and both layout
+faults) and the converter's four planted faults (`signoff run
+signoff/surcap.toml --only faults`) passed; the small auto-zero switch
+fault was caught by phase_margin at ss_cold (52.2 deg). That run's own
+baseline of every row, which CI repeats, was stopped unfinished. [CI time](#ci-time) says where
 it goes.
 
 `make layout` draws every analog leaf (comp_core, bias, bpsw, azsw, cdac)
