@@ -12,8 +12,9 @@ is stored there and cancelled at each decision. A StrongARM latch compares
 the preamplifier's output with a passive copy of its load, and an SR latch
 of kit NAND gates holds the decision for the SAR logic.
 
-The converter is a hard macro of SPICE and xschem cells with synthesized
-control logic. You provide the reference, the common-mode voltage, a bias
+The converter is delivered as SPICE and xschem cells with drawn analog
+leaves and synthesized control logic. There is no layout of the whole
+converter. You provide the reference, the common-mode voltage, a bias
 current and the clock.
 
 Block diagram
@@ -129,15 +130,17 @@ Driving the inputs
 ------------------
 
 vin
-  The array loads vin with about 2.7 pF at tt (the sum of the bit
-  capacitances that the model bench measures) from c0 to c5 (c1 fall for
-  the MSB half). The converter is characterized with a 500 ohm source. When the
-  input switches open at c5 fall, the channel charge of the TGs kicks the
-  pin, and the codes run prints the pin's largest drop as ``vin_dip_mv``;
-  your driver must recover from it before the next c0, more than 1.8 us
-  later. A source with an RC time constant above about 1 ns (500 ohm with
-  the array) adds a fixed delay to the sampling instant, which is harmless,
-  but a source whose impedance changes with the signal adds distortion.
+  vin is loaded by the array from c0 to c5 (c1 fall for the MSB half). The
+  bit capacitances sum to about 2.7 pF at tt (the model bench's array run).
+  The bottom plates' parasitic capacitance, the input switches and the pin's
+  route add to that, so size the driver for a larger load. The converter is
+  characterized with a 500 ohm source. When the input switches open at c5
+  fall, the channel charge of the TGs kicks the pin, and the codes run
+  prints the pin's largest drop as ``vin_dip_mv``; your driver must recover
+  from it before the next c0, more than 1.8 us later. A source with an RC
+  time constant above about 1 ns, as 500 ohm with the pin's load is, adds a
+  fixed delay to the sampling instant, which is harmless, but a source whose
+  impedance changes with the signal adds distortion.
 vref
   Each trial switches up to 512 units onto vref and off again. Decouple vref
   off chip with 100 nF and keep the path to the pin within 10 ohm and 2 nH,
