@@ -62,7 +62,7 @@ CODES_RUN := build/codes/spec/codes/tt
 
 codes: all
 	signoff sim signoff/surcap.toml codes --corner tt --samples 0 --out build/codes
-	@grep -E '^(code|ideal)_[0-9]+ = |^err_max_lsb = ' $(CODES_RUN)/post.log || { echo "no codes in $(CODES_RUN)/post.log"; exit 1; }
+	@grep -E '^(code|ideal)_[0-9]+ = |^err_max_lsb = ' $(CODES_RUN)/command.log || { echo "no codes in $(CODES_RUN)/command.log"; exit 1; }
 
 # Sweep the switches' on-resistance at the slow corner (not run in CI)
 RON_RUN := build/ron_sweep/spec/ron_sweep/ss_cold
@@ -90,7 +90,7 @@ build/crossings/%.log:
 # Convert the codes inputs at ss_cold with five mismatch samples (not run in CI)
 codes-mismatch: all
 	signoff sim signoff/surcap.toml codes --corner ss_cold --samples 5 --out build/codes_mismatch
-	@grep -h -E '^(code|ideal)_[0-9]+ = |^err_max_lsb = |^top_headroom_mv = ' build/codes_mismatch/spec/codes/*/post.log
+	@grep -h -E '^(code|ideal)_[0-9]+ = |^err_max_lsb = |^top_headroom_mv = ' build/codes_mismatch/spec/codes/*/command.log
 
 # Power the converter up from 0 V at three corners (not run in CI)
 POWERUP_CORNERS := tt ss_cold ff_hot

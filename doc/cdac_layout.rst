@@ -84,8 +84,8 @@ Magic's extraction about 1.3 s of it and netgen's match about 0.1 s.
 
 Both configurations list ``cdac`` with its layout key, the estimated loads
 on ``top`` and the bit nets are cut to the routes outside the array, and
-every bench that holds the array (codes, psrr, power, offset, decision,
-loopgain, noise, and the block runs of the model and agreement benches)
+every bench that holds the array (codes with its block runs, psrr, power,
+offset, decision, loopgain, noise, and the block runs of the model bench)
 simulates its extraction.
 
 Extracted array

@@ -12,7 +12,6 @@ SOURCE = {
     "codes": "extracted analog leaves",
     "top_plate_in_rails": "extracted analog leaves",
     "offset": "extracted analog leaves",
-    "decision_time": "extracted analog leaves",
     "phase_margin": "extracted analog leaves",
     "noise": "extracted analog leaves (.noise estimate)",
     "supply_rejection": "extracted analog leaves",

@@ -94,9 +94,10 @@ Fix as built
   62.5 ns.
 Covered by
   decision_time, at every corner in CI, now with 5 mismatch samples at
-  each (D2). The planted fault ``tests/faults/equalize_phase.patch`` gives
-  the equalize gate clk in place of its inverse, so that the pulse ends at
-  the residue edge instead of starting there, and must make this row fail.
+  each (D2), in the drawn core's configuration. The planted fault
+  ``tests/faults/equalize_phase.patch`` gives the equalize gate clk in
+  place of its inverse, so that the pulse ends at the residue edge instead
+  of starting there, and must make this row fail.
 
 R5: top plate above the rail while tracking
 -------------------------------------------
@@ -284,7 +285,8 @@ Fix as built
   strobes spread from it to 62.5 ns, and bisects again above a wrong one
   (up to three passes), or prints 1000.
 Covered by
-  decision_time in both configurations in CI. In
+  decision_time in CI, in the drawn core's configuration alone, where the
+  core and every cell of its fixture are extracted. In
   ``signoff run signoff/comp_core.toml`` (extracted core, CI on a clean
   clone) the 15 samples read 12.05 to 17.93 ns at tt, 15.71 to 21.01 ns at
   ss_cold and 11.43 to 16.41 ns at ff_hot. One sign is often decided early

@@ -85,12 +85,13 @@ costs.
 Agreement with the transistors
 ------------------------------
 
-The ``agreement`` bench (``benches/agreement.py``) measures the same
-parameters at the nominal sample, runs ``benches/codes.sp`` on the
-transistor converter, and converts in the model each input voltage that the
-transistor run sampled. Its noise terms are set to zero, since ngspice's
-devices make no noise in a transient run. It prints ``diff_max_lsb``, the
-largest difference of the eight counted codes.
+The ``codes`` bench (``benches/codes.py``) measures the same parameters at
+the nominal sample, runs ``benches/codes.sp`` on the transistor converter,
+and converts in the model each input voltage that the transistor run
+sampled. Its noise terms are set to zero, since ngspice's devices make no
+noise in a transient run. Besides the transistor codes and their figures,
+it prints ``diff_max_lsb``, the largest difference of the eight counted
+codes, which the ``model_agreement`` row holds.
 
 Those inputs are held still, so the lags do not enter there. ``make sine``
 (``doc/sine.rst``) converts 32 samples of a sine at tt, ss_cold and ff_hot

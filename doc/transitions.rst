@@ -1,9 +1,9 @@
 Transitions at the major carries
 ================================
 
-The codes and agreement rows convert inputs in the middle of their codes,
-so they cannot see an error below 0.5 LSB. ``make transitions`` finds the
-input of each transition k-1/k at the major carries on the whole
+The codes and model_agreement rows convert inputs in the middle of their
+codes, so they cannot see an error below 0.5 LSB. ``make transitions``
+finds the input of each transition k-1/k at the major carries on the whole
 transistor converter, and ``make model-transitions`` finds the same
 transitions in the real-number model, so that you can compare the two to
 a small fraction of an LSB. Neither is part of CI. The ideal transition

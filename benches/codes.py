@@ -1,4 +1,10 @@
-"""Surcap agreement bench."""
+"""Surcap codes bench: the eight DC inputs on the transistors and in the model.
+
+The codes, function_typical, top_plate_in_rails and model_agreement rows read
+this one run at each corner. The transistor converter converts the inputs of
+benches/codes.sp, and the model, with its parameters from block runs on the
+same transistors, converts the vin that each transistor conversion sampled.
+"""
 
 import sys
 
@@ -13,7 +19,7 @@ COUNTED = 8
 
 def main():
     env = blockruns.environment()
-    blockruns.log(f"agreement: corner {env['corner']}, folder {env['dir']}")
+    blockruns.log(f"codes: corner {env['corner']}, folder {env['dir']}")
 
     # Measure the parameters on the transistors
     params, table, extras = blockruns.measure(env)
@@ -28,9 +34,9 @@ def main():
 
     # Convert the codes inputs on the transistors
     deck = blockruns.assemble(env, "benches/codes.sp", "codes_bench")
-    blockruns.simulate(env, deck, ["vin_dip_mv"])
+    printed = blockruns.simulate(env, deck, ["vin_dip_mv", "vcml_excursion_mv"])
     try:
-        results, _ = codes_meas.measure(env["dir"] / "codes.dat", env["vref"], SKIP, COUNTED)
+        results, figures = codes_meas.measure(env["dir"] / "codes.dat", env["vref"], SKIP, COUNTED)
     except (codes_meas.MeasurementError, ValueError) as error:
         raise blockruns.BlockRunError(f"codes_bench: {error}") from None
 
@@ -47,6 +53,15 @@ def main():
     for number, (vin, mine, theirs) in enumerate(zip(inputs, model, transistor), start=1):
         blockruns.log(f"input {number}: vin {vin:.6f} V, model {mine}, transistors {theirs}, difference {mine - theirs:+d}")
         worst = max(worst, abs(mine - theirs))
+
+    # Print the figures only once all of them are measured
+    for number, result in enumerate(results, start=1):
+        print(f"code_{number} = {result.code}")
+        print(f"ideal_{number} = {result.ideal}")
+    print(f"err_max_lsb = {figures['err_max_lsb']}")
+    print(f"top_headroom_mv = {figures['top_headroom_mv']:.3f}")
+    print(f"vin_dip_mv = {printed['vin_dip_mv']:.4g}")
+    print(f"vcml_excursion_mv = {printed['vcml_excursion_mv']:.4g}")
     print(f"diff_max_lsb = {worst}")
     return 0
 
@@ -55,5 +70,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (blockruns.BlockRunError, model_run.ModelError) as error:
-        print(f"agreement: {error}", file=sys.stderr)
+        print(f"codes: {error}", file=sys.stderr)
         sys.exit(1)

@@ -345,7 +345,7 @@ times are not compared here.
 | `rtl/` | `sar_ctrl` in SystemVerilog, its d_cosim wrapper, testbench and reset test; the real-number model of the analog part (`surcap_model.sv`) and the converter around it (`model_top.sv`) |
 | `flow/` | the OpenROAD flow configuration, SDC and scripts for `sar_ctrl` |
 | `synth/` | Yosys script and the converter from its netlist to kit-cell SPICE |
-| `benches/` | ngspice decks of every row, and the model and agreement benches (`model.py`, `agreement.py`, with the block runs in `blockruns.py`) |
+| `benches/` | ngspice decks of every row, and the model and codes benches (`model.py`, `codes.py`, with the block runs in `blockruns.py`) |
 | `surcap_meas/` | code extraction, spectrum and SNDR, sine fits, the model runner and DNL/INL, with tests in `tests/` |
 | `signoff/` | the sign-off configurations (surcap, comp_core, and crossings, transitions, sine, ron_sweep, powerup and offset_history for the make targets), the locked limits and the open items |
 | `doc/` | the datasheet (`datasheet.rst`), design review, layout, noise estimate, sweeps, the plot scripts and a note on each design failure in `doc/failures/` |
