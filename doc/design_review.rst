@@ -6,7 +6,7 @@ reading of the plan and the specification raised three more cases, C1 to C3
 below. This table says, for each, what fails, how badly, what was built
 about it and which run covers it. A review of the first circuit then
 found D1 to D6, and a review of the whole converter after them found E1 to
-E7, at the end. "CI" means the runs of
+E8, at the end. "CI" means the runs of
 ``signoff run signoff/surcap.toml`` and ``signoff run
 signoff/comp_core.toml`` that ``.ci/run`` makes. Figures quoted here come
 from the runs that are named beside them. R1 to R9 and C1 to C3 quote the
@@ -588,3 +588,10 @@ Covered by
   0.30 LSB rms) stand within 0.03 LSB of an ideal quantizer's at the same
   instants. The model_sndr and model_agreement rows run the model with the
   term in CI.
+
+E8: the datasheet's load on vin and "hard macro"
+------------------------------------------------
+
+The datasheet gave the bits' 2.7 pF as vin's whole load and called the
+converter a hard macro. It now says that parasitics, switches and route add
+to that load, and that only the analog leaves are drawn. No run.
