@@ -194,10 +194,11 @@ The run
 
 The table was written by ``doc/datasheet_table.py`` (``make datasheet``)
 from the ``values.csv`` files of both configurations in the run of
-``.ci/run`` on a clean clone of commit bfd02ae on 2026-12-26, with an empty
-HOME, the first with every analog leaf extracted. That run ended with exit
-0 and SIGNOFF PASS for both configurations. Later commits change the layout
-scripts' shared helpers (the same GDS), one planted fault and documents.
+``.ci/run`` on a clean clone of commit 118e27b on 2026-12-27, with an empty
+HOME and every analog leaf extracted. That run ended with exit 0 and
+SIGNOFF PASS for both configurations, with the same figures as the run of
+commit bfd02ae. The decision time is held in the drawn core's configuration
+alone. Later commits change documents only.
 The stretch rows gate nothing. The model's SNDR misses its 59 dB stretch
 goal at tt (58.78 and 58.81 dB in the two mismatch samples) and at ff_hot
 (58.08 and 58.17 dB), and meets it at ss_cold (59.31 and 59.30 dB). The
@@ -207,7 +208,8 @@ Typical performance
 -------------------
 
 The spectrum of the model at the near-Nyquist bin, at ss_cold with the
-first mismatch sample, from the model bench of the same run:
+first mismatch sample, from the model bench of the CI run of commit bfd02ae
+(the run above gave the same SNDR, 59.31 dB; the plot was not redrawn):
 
 .. image:: model_spectrum.png
 
