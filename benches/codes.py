@@ -55,11 +55,7 @@ def main():
         worst = max(worst, abs(mine - theirs))
 
     # Print the figures only once all of them are measured
-    for number, result in enumerate(results, start=1):
-        print(f"code_{number} = {result.code}")
-        print(f"ideal_{number} = {result.ideal}")
-    print(f"err_max_lsb = {figures['err_max_lsb']}")
-    print(f"top_headroom_mv = {figures['top_headroom_mv']:.3f}")
+    codes_meas.report(results, figures)
     print(f"vin_dip_mv = {printed['vin_dip_mv']:.4g}")
     print(f"vcml_excursion_mv = {printed['vcml_excursion_mv']:.4g}")
     print(f"diff_max_lsb = {worst}")

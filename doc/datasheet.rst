@@ -198,7 +198,7 @@ from the ``values.csv`` files of both configurations in the run of
 HOME and every analog leaf extracted. That run ended with exit 0 and
 SIGNOFF PASS for both configurations, with the same figures as the run of
 commit bfd02ae. The decision time is held in the drawn core's configuration
-alone. Later commits change documents only.
+alone. Later commits change documents and no circuit or bench figure.
 The stretch rows gate nothing. The model's SNDR misses its 59 dB stretch
 goal at tt (58.78 and 58.81 dB in the two mismatch samples) and at ff_hot
 (58.08 and 58.17 dB), and meets it at ss_cold (59.31 and 59.30 dB). The

@@ -201,6 +201,17 @@ def measure(path, vref, skip, expect, group=None, log=None):
     return counted, figures
 
 
+def report(counted, figures):
+    """Print the codes and figures as the benches' "name = number" lines."""
+    for number, result in enumerate(counted, start=1):
+        print(f"code_{number} = {result.code}")
+        print(f"ideal_{number} = {result.ideal}")
+    print(f"err_max_lsb = {figures['err_max_lsb']}")
+    print(f"top_headroom_mv = {figures['top_headroom_mv']:.3f}")
+    if "shift_max_lsb" in figures:
+        print(f"shift_max_lsb = {figures['shift_max_lsb']}")
+
+
 def positive_count(text):
     value = int(text)
     if value < 1:
@@ -247,13 +258,7 @@ def main(argv=None):
         return 1
 
     # Print the figures only once all of them are measured
-    for number, result in enumerate(counted, start=1):
-        print(f"code_{number} = {result.code}")
-        print(f"ideal_{number} = {result.ideal}")
-    print(f"err_max_lsb = {figures['err_max_lsb']}")
-    print(f"top_headroom_mv = {figures['top_headroom_mv']:.3f}")
-    if "shift_max_lsb" in figures:
-        print(f"shift_max_lsb = {figures['shift_max_lsb']}")
+    report(counted, figures)
     return 0
 
 

@@ -147,7 +147,11 @@ only its planted faults, two simulations at a time, are left. The last
 clean-clone run (commit 118e27b, empty HOME, on 8 cores of an Intel Xeon
 at 2.60 GHz with nothing else running) ended with exit 0 and SIGNOFF PASS
 for both configurations after 50.5 minutes of wall time and about 314
-minutes of CPU time. The commits after it change documents only. [CI time](#ci-time) says where
+minutes of CPU time. The commits after it change documents, and make the
+codes bench print its codes through the function that the codes
+measurement's own command uses (the same lines: the Python tests and a
+replay of the tt codes run's record with its simulations stubbed printed
+them; no simulation was rerun). [CI time](#ci-time) says where
 it goes.
 
 `make layout` draws every analog leaf (comp_core, bias, bpsw, azsw, cdac)
