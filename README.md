@@ -149,9 +149,10 @@ at 2.60 GHz with nothing else running) ended with exit 0 and SIGNOFF PASS
 for both configurations after 50.5 minutes of wall time and about 314
 minutes of CPU time. The commits after it change documents, and make the
 codes bench print its codes through the function that the codes
-measurement's own command uses (the same lines: the Python tests and a
-replay of the tt codes run's record with its simulations stubbed printed
-them; no simulation was rerun). [CI time](#ci-time) says where
+measurement's own command uses. On a clean clone of b4f7395, `make all
+test` passed and `signoff sim signoff/surcap.toml codes --corner tt`
+printed the same codes and figures as the CI run; the rest of CI was not
+rerun. [CI time](#ci-time) says where
 it goes.
 
 `make layout` draws every analog leaf (comp_core, bias, bpsw, azsw, cdac)
